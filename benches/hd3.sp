@@ -1,0 +1,27 @@
+faiquad hd3: calibrate, then 0.4 Vpp differential at 2 MHz with the held code
+.include $ROOT/benches/levels.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/chip.spice
+.option method=gear reltol=1e-4
+
+* 0.4 Vpp differential at 2 MHz
+vsigp sigp cmin sin(0 0.1 2meg)
+vsign sign cmin sin(0 -0.1 2meg)
+
+* reset, then enable at 200 ns
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
+vrstn rst_n_src 0 pwl(0 0 100n 0 100.1n {vdd})
+ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
+vpd pd_src 0 0
+
+.tran 0.2n 3.1u
+.control
+save v(outp) v(outn) v(sigp) v(sign) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)
+run
+set wr_singlescale
+set wr_vecnames
+let out = v(outp) - v(outn)
+let source = v(sigp) - v(sign)
+wrdata hd3.dat out source v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)
+.endc
+.end

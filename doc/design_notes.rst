@@ -1,0 +1,100 @@
+Design notes
+============
+
+Each note records a failure met while designing the blocks, with its cause and the fix. Figures
+are from schematic simulations at the corner named.
+
+OTA
+---
+
+Undegenerated auxiliary pair
+   HD3 of one OTA swung from -20 to -77 dBc over the code range. The auxiliary pair sat in weak
+   inversion, so its third-order term did not scale with the main pair's. Both pairs now have
+   about the same gm·R (the auxiliary resistor is four times the main one), which keeps the
+   cancellation as ntail scales both tails.
+
+HD3 at the lowest codes
+   At code 0 one OTA gives -33 dBc at tt. Gm falls only as about I^0.37, so the relative swing of
+   the tail current grows at low codes. Within 220 uA and a Gm span of 2.2 this was not fixed.
+   The OTA meets -60 dBc from about code 20 upwards, and the corners that calibrate to low codes
+   (fast) rely on the filter's own HD3 figure.
+
+Starved loads at code 255
+   PMOS loads of 40u/1u went into triode at the top code. They are now 120u/1u, which raised the
+   capacitance on cmc and slowed the wake-up.
+
+DC gain
+   Gm·Rout came out at 12 to 23 dB against the 34 dB budget. An sg13_lv NMOS at these lengths has
+   gm/gds of only 20 to 35, and 1.08 V leaves no room for cascodes.
+
+Headroom at slow and hot
+   At ss, 1.08 V, 85 C and code 150 the stack needs 1.30 V (tail 0.30 V, main pair Vgs 0.60 V,
+   signal 0.125 V, load 0.27 V). The main pair must stay in strong inversion for the cancellation
+   to hold over the code range, which is the main cost.
+
+CMFB
+----
+
+Error pair in triode
+   A 2u/1u PMOS mirror limited the error pair's input range to about 0.76 V at slow and cold, which
+   put the sensing device into triode. The mirror is now 10u/0.5u.
+
+Phase margin at code 0
+   The phase margin was 32 degrees at code 0, because the output pole falls with the code
+   current. A Miller capacitor of 337 fF from each output to cmc brought the worst case to
+   50 degrees, at the cost of 0.34 pF on each filter node.
+
+Bias
+----
+
+ibias in power-down
+   With its mirror switched off, the ibias pin climbed until the switch leaked, and the block
+   sank 9.6 uA in power-down. A PMOS clamp now ties ibias to vdd in power-down, so the external
+   source returns its current to vdd.
+
+Wake-up from power-down
+   The loads are off in power-down, so at wake the tails pulled the outputs near 0 V, and the
+   common mode then overshot to 1.06 V, out of the error amplifier's input range. The output
+   common mode took 834 ns to settle at tt.
+
+Comparator
+----------
+
+Hysteresis of 1.6 mV
+   The NAND hold latch loaded the StrongARM outputs with a capacitance that depended on its state.
+   Inverters now buffer the latch outputs into a NOR hold latch.
+
+Glitch and race in the hold latch
+   Both StrongARM outputs dipped to about 0.45 V together during a decision, which fired both
+   buffers. The buffers now have a low threshold (a weak long PMOS against a strong NMOS).
+
+Kickback memory
+   A 90 kohm preamplifier load with a large latch pair recovered in 16 to 30 ns, which left about
+   1 mV of the previous decision at the next one. The preamplifier now runs at four times the
+   current with a quarter of the load resistance.
+
+Offset
+   The offset was 0.6 to 0.68 mV (1 sigma), the latch offset divided by a preamplifier gain of
+   only 7, plus narrow rppd loads. Loads 2 um wide and a second gain stage brought it to
+   0.50 mV over 20 samples at tt.
+
+Hold latch at its metastable point
+   The DC operating point leaves the hold latch balanced, and at fast it then draws about 0.2 mA
+   until the first strobe. Asymmetric sizing did not move it. Testbenches that start from the
+   operating point set the latch with a nodeset, as a powered-up chip holds one state or the
+   other.
+
+Controller
+----------
+
+Held-logic leakage
+   The synthesised controller has 167 kit cells (39 flip-flops), and at ff, 1.32 V, 85 C it leaks
+   1.46 uA with clk stopped and 1.75 uA with clk running, against 1 uA for the whole chip. Keeping
+   only the held state (code, done, cal_err, the en state and the clock gate) on the supply and
+   switching the search logic off in power-down would meet it, but it changes the architecture and
+   is not done.
+
+Outputs unknown under reset from time zero
+   In Icarus, with rst_n low from time zero and no clock edge yet, the asynchronous clears see no
+   event and the outputs stay unknown until the first edge. Testbenches start the clock before
+   rst_n is released.

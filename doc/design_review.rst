@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who had only the
+requirements and the plan. They worked concrete cases by hand and reported faults that a case
+could show. The table keeps each fault that held, its severity, the fix that is now in the design,
+and the row, test or recorded run that covers it. A cover marked pending is listed in
+``signoff/pending`` until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Node X carries three OTA outputs. At Gm·Rout of 30 dB the cutoff falls by 16 %, and
+       Gm·Rout moves about 8 dB over the code range, so the calibrated cutoff spread by 5 to 8 %
+       across corners. Sense resistors of 200 kΩ added 1.9 to 4.1 %.
+     - blocks cutoff_calibrated
+     - Sense resistors of at least 2 MΩ, bypassed. The replica node carries the output
+       conductance of node X per unit Gm, with the same two dummy OTAs and sense pair. OTA gain
+       of at least 34 dB.
+     - cutoff_calibrated at every corner (calibrated testbench). The run at the code extremes
+       (slow at 85 C, fast at -40 C) is pending.
+   * - R2
+     - A 6-bit DAC of 12 + code units could not reach 10.5 MHz at ss, 85 C, wcs, nor 9.5 MHz at
+       ff, -40 C, bcs.
+     - blocks tuning_range_low, tuning_range_high
+     - 8-bit DAC of 24 + code units (11.6 to 1), typical near code 72, gm·R at most 0.5.
+     - tuning_range_low and tuning_range_high at -40 C and 85 C (tuning testbench).
+   * - R3
+     - The cutoff error budget summed to 5.5 to 7 %: SAR truncation is a whole step, and a 1 mV
+       comparator offset is 1.5 % of the 0.2 V decision level at 3 sigma.
+     - blocks cutoff_calibrated_mismatch
+     - C_rep places the decision half a typical step above target, so the search rounds. Finer
+       DAC steps. Comparator offset at most 0.5 mV (1 sigma).
+     - cutoff_calibrated_mismatch over 10 samples. The comparator offset run over mismatch is
+       pending.
+   * - R4
+     - With pd_analog taken from the synchronised pd, a clock that stops within two edges of pd
+       leaves the analog on (about 2.5 mA). A running clock costs about 0.67 uA per flop at ff.
+     - blocks powerdown_current, wake_time
+     - pd_analog is the pd pin ORed with the synchronised not-en. The controller clock passes a
+       latch-based gate that pd closes.
+     - cal_ctrl (combinational pd_analog, gated clock). The startup testbench stops clk one cycle
+       after pd. The powerdown testbench runs the synthesised controller at transistor level with
+       clk running.
+   * - R5
+     - Wake-up had no budget. The enable sequence took 450 to 600 ns, and ntail alone took about
+       65 ns from a 33 uA diode.
+     - blocks wake_time
+     - Wake budget of 100 ns for bias and ntail, 150 ns for the CMFB and filter, 50 ns margin.
+     - wake_time at every corner (startup testbench).
+   * - R6
+     - At slow and 1.08 V with a fixed vcm near 0.65 V, the tails went 70 to 80 mV into triode at
+       the negative input peak, and 0.14 to 0.28 V more at the top codes. The main to auxiliary
+       current ratio then breaks and HD3 cancellation fails.
+     - likely blocks hd3 at slow
+     - vcm from a replica of the input device and tail biased by ntail. Input common mode within
+       vcm ± 25 mV. The headroom stack is budgeted at the worst code and temperature in the OTA
+       schematic.
+     - hd3 at every corner. The hd3 run at slow and 85 C is pending.
+   * - R7
+     - With ibias or the reference missing, the search walks to the top code and raises done,
+       and nothing shows that the filter is untuned.
+     - degrades
+     - cal_err rises when a search ends at code 0 or 255.
+     - cal_ctrl. A startup run with ibias absent is pending.
+   * - R8
+     - A search interrupted by pd restarted at wake, so the code moved for about a microsecond
+       after a 300 ns wake.
+     - degrades wake_time
+     - An interrupted search returns to the last completed code with done as it was. Only the
+       next rising en recalibrates.
+     - cal_ctrl (search state cleared by pd, last completed code in its own register).
+   * - R9
+     - The noise budget had no flicker term. With 265 uVrms thermal at fast, the flicker corner
+       must stay below about 0.5 MHz.
+     - degrades noise margin
+     - OTA flicker corner at most 0.5 MHz.
+     - noise row (.noise includes flicker).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A startup testbench that sleeps 2 us wakes with isolated bias lines still near their
+       working values, while a radio sleeps for milliseconds. Power-down current measured soon
+       after pd misses nodes that drift later.
+     - can hide a wake_time and powerdown_current miss
+     - The startup testbench sleeps 100 us with the clock stopped and large time steps. The
+       powerdown testbench starts from the operating point with pd high, which is the fully
+       leaked state.
+     - wake_time, powerdown_current
+   * - S2
+     - pd during a search closes the clock gate, so the state machine cannot abort. At wake the
+       filter has the trial code, and the search resumes on an unsettled replica.
+     - degrades wake_time and the code
+     - The last completed code is kept in its own register, pd clears the search state
+       asynchronously, and the DAC takes that register whenever no search is active.
+     - cal_ctrl. The logic bench case is pending with the logic bench.
+   * - S3
+     - Chopping at the falling edge makes the offset cancel only at a 50 % clock duty cycle. At
+       45 % the residue of a 20 mV offset is about 3.3 % of the cutoff.
+     - can block cutoff_calibrated_mismatch
+     - See the replica's description for the scheme used. Calibrated runs with 45 % and 55 %
+       clocks and a planted offset are pending.
+     - pending
+   * - S4
+     - An enable cycle made while pd is high is never seen, because the en synchroniser keeps
+       its old value with the clock gated. No calibration runs at the next wake.
+     - degrades the cutoff after a long sleep
+     - en low clears the en synchroniser asynchronously, so the first clocks after wake see a
+       rising en.
+     - cal_ctrl. The logic bench case is pending with the logic bench.

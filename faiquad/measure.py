@@ -1,0 +1,167 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite_columns(*columns):
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    length = len(arrays[0])
+    if length < 2:
+        raise MeasureError("too few points")
+    for array in arrays:
+        if array.ndim != 1 or len(array) != length:
+            raise MeasureError("columns of unequal length")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("a value is not finite")
+    return arrays
+
+
+def cutoff_hz(freq, gain_db, drop_db=3.0):
+    """Frequency where the gain first falls drop_db below its low-frequency value."""
+    freq, gain_db = _finite_columns(freq, gain_db)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not increasing")
+    target = gain_db[0] - drop_db
+    below = np.nonzero(gain_db < target)[0]
+    if len(below) == 0:
+        raise MeasureError("gain never falls %.1f dB" % drop_db)
+    index = below[0]
+    if index == 0:
+        raise MeasureError("gain is below target at the first point")
+
+    # log-frequency interpolation between the straddling points
+    f1, f2 = math.log(freq[index - 1]), math.log(freq[index])
+    g1, g2 = gain_db[index - 1], gain_db[index]
+    return math.exp(f1 + (target - g1) * (f2 - f1) / (g2 - g1))
+
+
+def settling_time(time, value, final, tolerance, start, dwell=0.2):
+    """Time after start at which value last left final +- tolerance.
+
+    The value must then stay in the band for at least the given share of the record after start,
+    otherwise the record cannot tell a settled signal from one passing through the band.
+    """
+    time, value = _finite_columns(time, value)
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    window = time >= start
+    outside = np.nonzero(window & (np.abs(value - final) > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("never settles within the record")
+
+    # interpolate the crossing into the band
+    error1 = abs(value[last] - final) - tolerance
+    error2 = abs(value[last + 1] - final) - tolerance
+    fraction = error1 / (error1 - error2) if error1 != error2 else 0.0
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    if time[-1] - crossing < dwell * (time[-1] - start):
+        raise MeasureError("settles too late in the record to tell")
+    return crossing - start
+
+
+def worst(figures, larger_is_worse=True):
+    """Worst of named figures, returned as (name, value)."""
+    if not figures:
+        raise MeasureError("no figures")
+    items = list(figures.items())
+    for name, value in items:
+        if value is None or not math.isfinite(value):
+            raise MeasureError("figure %s is not finite" % name)
+    pick = max if larger_is_worse else min
+    return pick(items, key=lambda item: item[1])
+
+
+def _uniform(time, value, start, periods, frequency, points_per_period):
+    stop = start + periods / frequency
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError("record does not cover the window")
+    count = int(periods * points_per_period)
+    grid = start + np.arange(count) * (stop - start) / count
+    return np.interp(grid, time, value)
+
+
+def tone_amplitudes(time, value, frequency, start, periods, harmonics=(1,), points_per_period=256):
+    """Amplitudes of the given harmonics of frequency over whole periods from start."""
+    time, value = _finite_columns(time, value)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("periods must be a whole number")
+    samples = _uniform(time, value, start, periods, frequency, points_per_period)
+    spectrum = np.fft.rfft(samples) * 2.0 / len(samples)
+    amplitudes = []
+    for harmonic in harmonics:
+        index = int(harmonic * periods)
+        if index >= len(spectrum):
+            raise MeasureError("harmonic above the resampled band")
+        amplitudes.append(abs(spectrum[index]))
+    return amplitudes
+
+
+def hd3_dbc(time, value, frequency, start, periods):
+    """Third harmonic against the fundamental, over whole periods."""
+    fundamental, third = tone_amplitudes(time, value, frequency, start, periods, harmonics=(1, 3))
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(max(third, 1e-30) / fundamental)
+
+
+def gain_db(time, output, source, frequency, start, periods):
+    """Gain of output against source at one frequency, over whole periods."""
+    (out_amplitude,) = tone_amplitudes(time, output, frequency, start, periods)
+    (in_amplitude,) = tone_amplitudes(time, source, frequency, start, periods)
+    if in_amplitude <= 0:
+        raise MeasureError("no input at %g Hz" % frequency)
+    return 20 * math.log10(max(out_amplitude, 1e-30) / in_amplitude)
+
+
+def integrated_noise(freq, density, low, high):
+    """RMS of a noise density (V/sqrt(Hz)) integrated from low to high."""
+    freq, density = _finite_columns(freq, density)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not increasing")
+    if low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9) or low >= high:
+        raise MeasureError("band outside the sweep")
+    grid = np.unique(np.concatenate(([low, high], freq[(freq > low) & (freq < high)])))
+    power = np.interp(np.log(grid), np.log(freq), density ** 2)
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from voltage and current injection, T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin_deg(freq, loop_gain):
+    """180 degrees plus the phase of a negative-feedback loop gain where it falls through unity."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(freq) < 2 or len(freq) != len(loop_gain):
+        raise MeasureError("too few points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
+        raise MeasureError("a value is not finite")
+    if loop_gain[0].real <= 0:
+        raise MeasureError("loop gain at the lowest frequency is not positive")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below unity")
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    m1, m2 = math.log(magnitude[index - 1]), math.log(magnitude[index])
+    fraction = m1 / (m1 - m2)
+    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return 180.0 + crossing_phase

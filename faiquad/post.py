@@ -1,0 +1,182 @@
+"""Figures of the faiquad testbenches from the data files their decks write."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from faiquad import measure
+from faiquad.measure import MeasureError
+from faiquad.spicedata import column, read_wrdata
+
+ENABLE_AT = 200e-9
+WINDOW_START = 2.1e-6
+SETTLE_BEFORE_WINDOW = 200e-9
+
+
+def code_at(data, index):
+    vdd = column(data, "v(vdd)")[index]
+    code = 0
+    for bit in range(8):
+        if column(data, "v(code%d)" % bit)[index] > vdd / 2:
+            code += 1 << bit
+    return code
+
+
+def first_rise(time, value, threshold):
+    above = np.nonzero(value > threshold)[0]
+    if len(above) == 0:
+        raise MeasureError("signal never rises")
+    index = above[0]
+    if index == 0:
+        raise MeasureError("signal is high from the start")
+    fraction = (threshold - value[index - 1]) / (value[index] - value[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def calibrated_window(data):
+    """Done time, checked to leave the filter time to settle before the window."""
+    time = column(data, "time")
+    done_at = first_rise(time, column(data, "v(done)"), column(data, "v(vdd)")[0] / 2)
+    if done_at > WINDOW_START - SETTLE_BEFORE_WINDOW:
+        raise MeasureError("done at %.3g s, too late for the window" % done_at)
+    return done_at
+
+
+def function_figures(directory):
+    data = read_wrdata(os.path.join(directory, "function.dat"))
+    done_at = calibrated_window(data)
+    time, out, source = column(data, "time"), column(data, "out"), column(data, "source")
+    passband = measure.gain_db(time, out, source, 1e6, WINDOW_START, 1)
+    stopband = measure.gain_db(time, out, source, 30e6, WINDOW_START, 30)
+    return {
+        "gain_1mhz_db": passband,
+        "gain_30mhz_db": stopband,
+        "rejection_db": passband - stopband,
+        "done_us": (done_at - ENABLE_AT) * 1e6,
+        "code": code_at(data, -1),
+    }
+
+
+def hd3_figures(directory):
+    data = read_wrdata(os.path.join(directory, "hd3.dat"))
+    calibrated_window(data)
+    time, out = column(data, "time"), column(data, "out")
+    return {
+        "hd3_dbc": measure.hd3_dbc(time, out, 2e6, WINDOW_START, 2),
+        "code": code_at(data, -1),
+    }
+
+
+def settled_after(time, signals, start, stop, final_from):
+    """Settling of the differential output (1 %) and its common mode (10 mV)."""
+    window = (time >= start) & (time <= stop)
+    final_window = (time >= final_from) & (time <= stop)
+    times = {}
+    for name, (value, relative, absolute) in signals.items():
+        final = float(np.mean(value[final_window]))
+        tolerance = max(relative * abs(final), absolute)
+        times[name] = measure.settling_time(time[window], value[window], final, tolerance, start)
+    return measure.worst(times)
+
+
+def startup_figures(directory, wake_at, sleep_from, run_until):
+    """Calibration time, supply current and wake time; a figure that cannot be told is left out."""
+    data = read_wrdata(os.path.join(directory, "startup.dat"))
+    time = column(data, "time")
+    out, common = column(data, "out"), column(data, "common")
+    signals = {"output": (out, 0.01, 0.0), "common mode": (common, 0.0, 0.010)}
+    figures, errors = {}, []
+
+    # calibration: code final and the outputs settled
+    try:
+        done_at = first_rise(time, column(data, "v(done)"), column(data, "v(vdd)")[0] / 2)
+        _, settle = settled_after(time, signals, ENABLE_AT, sleep_from, sleep_from - 200e-9)
+        figures["calibration_us"] = max(done_at - ENABLE_AT, settle) * 1e6
+    except MeasureError as error:
+        errors.append("calibration: %s" % error)
+
+    # supply current over four whole clock periods before power-down
+    running = (time >= sleep_from - 200e-9) & (time <= sleep_from)
+    current = -column(data, "i(vvdd)")
+    figures["idd_ma"] = np.trapezoid(current[running], time[running]) / (time[running][-1] - time[running][0]) * 1e3
+
+    # wake: held code and settled outputs
+    try:
+        held = code_at(data, int(np.searchsorted(time, sleep_from)))
+        after = code_at(data, -1)
+        if held != after:
+            raise MeasureError("code moved across power-down: %d then %d" % (held, after))
+        _, wake = settled_after(time, signals, wake_at, run_until, run_until - 100e-9)
+        figures["wake_ns"] = wake * 1e9
+        figures["code"] = after
+    except MeasureError as error:
+        errors.append("wake: %s" % error)
+    return figures, errors
+
+
+def tuning_figures(directory):
+    figures = {}
+    for name in ("lowest", "highest"):
+        data = read_wrdata(os.path.join(directory, "tuning_%s.dat" % name))
+        cutoff = measure.cutoff_hz(column(data, "frequency"), column(data, "gain_db"))
+        figures["cutoff_%s_code_mhz" % name] = cutoff / 1e6
+    return figures
+
+
+def stability_figures(directory):
+    """Phase margin of every loop at every code, each printed under one name."""
+    figures = []
+    for code in (0, 72, 255):
+        for loop in ("ax", "ay", "bx", "by"):
+            stem = os.path.join(directory, "loop_%s_%d_" % (loop, code))
+            voltage = read_wrdata(stem + "v.dat")
+            current = read_wrdata(stem + "i.dat")
+            freq = column(voltage, "frequency")
+            if not np.array_equal(freq, column(current, "frequency")):
+                raise MeasureError("sweeps of loop %s differ" % loop)
+            loop_gain = measure.middlebrook(
+                column(voltage, "tv_re") + 1j * column(voltage, "tv_im"),
+                column(current, "ti_re") + 1j * column(current, "ti_im"),
+            )
+            figures.append(("loop %s code %d" % (loop, code), measure.phase_margin_deg(freq, loop_gain)))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("function", "hd3", "startup", "tuning", "stability"))
+    parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--wake-at", type=float, default=102.5e-6)
+    parser.add_argument("--sleep-from", type=float, default=2.5e-6)
+    parser.add_argument("--run-until", type=float, default=104.0e-6)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.bench == "function":
+            figures = function_figures(arguments.directory)
+        elif arguments.bench == "hd3":
+            figures = hd3_figures(arguments.directory)
+        elif arguments.bench == "startup":
+            figures, errors = startup_figures(
+                arguments.directory, arguments.wake_at, arguments.sleep_from, arguments.run_until
+            )
+            for error in errors:
+                print("startup: %s" % error, file=sys.stderr)
+        elif arguments.bench == "tuning":
+            figures = tuning_figures(arguments.directory)
+        else:
+            margins = stability_figures(arguments.directory)
+            for label, margin in margins:
+                print("%s: %.2f degrees" % (label, margin))
+            figures = {"phase_margin_deg": measure.worst(dict(margins), larger_is_worse=False)[1]}
+    except MeasureError as error:
+        print("%s: %s" % (arguments.bench, error), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
