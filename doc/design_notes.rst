@@ -44,6 +44,29 @@ Phase margin at code 0
    current. A Miller capacitor of 337 fF from each output to cmc brought the worst case to
    50 degrees, at the cost of 0.34 pF on each filter node.
 
+Wake-up of the filter nodes
+   In power-down the PMOS loads and the tails are off. At wake the tails came back before the
+   loads, pulled the outputs near 0 V, and the common mode then overshot to 1.06 V, outside the
+   error amplifier's input range. The sense resistors also passed only a third of a fast
+   common-mode step at once, the rest following with a 400 to 600 ns time constant from their own
+   capacitance to the substrate. The output common mode took about 850 ns to settle at tt. The
+   CMFB now has two windows timed from pd by an rppd and cap_cmim delay: for about 40 ns after pd
+   falls cmc is tied to both outputs, so the loads start as diodes and carry the tails' own
+   current, and for about 100 ns the sense midpoint is tied to both outputs, so the loop senses the
+   common mode directly and the sense network holds no stale charge when it opens. The node common
+   mode then settles in 88 to 175 ns at tt and 259 to 346 ns at fast, code 72. At slow, ntail
+   arrives about 50 ns late, after the first window, and the nodes still fall to 0 V.
+
+Wake windows too short
+   With 58 kohm and 0.5 pF the windows ended 15 and 45 ns after pd fell, before vcm arrived, and
+   the loop then chased vcm. The delay is now 1 pF with longer rppd.
+
+Leakage through the wake switches
+   With the diode switches closed during power-down, the outputs were held at vdd against the off
+   tails, and the power-down current rose to 1.19 uA at fast. The diode window is now a NOR with
+   pd, so it opens only after pd falls. One CMFB with its OTA then leaks 106 nA at fast, against
+   57 nA before.
+
 Bias
 ----
 
@@ -52,10 +75,56 @@ ibias in power-down
    sank 9.6 uA in power-down. A PMOS clamp now ties ibias to vdd in power-down, so the external
    source returns its current to vdd.
 
-Wake-up from power-down
-   The loads are off in power-down, so at wake the tails pulled the outputs near 0 V, and the
-   common mode then overshot to 1.06 V, out of the error amplifier's input range. The output
-   common mode took 834 ns to settle at tt.
+vcm slow at wake
+   vcm is charged by one tail unit (12 uA at code 72, 3 uA at code 0) into about 1 pF of gates,
+   including the tuner's dummy OTA inputs. It takes 60 ns or more and overshoots to 0.86 V. A boost
+   of three more units for 50 ns after pd falls was tried but is not in the design.
+
+DAC
+---
+
+Slow settling with a four-unit diode
+   With four diode units at 0.5 uA a unit, the diode's 0.24 mS against about 3 pF of tail gates on
+   ntail took 61 ns to settle at low codes. The diode is now eight units carrying 1 uA a unit,
+   which gives the same ntail voltage for the same tail current, and the worst step settles in
+   28 to 43 ns over the corners.
+
+Switched sources
+   Turning the unit sources on and off kicked their shared gate line by 12 mV, which recovered
+   with a 25 ns time constant, so settling took 88 to 116 ns. Each bit now steers its current to
+   ntail or to a dump node, so the sources never turn off. The DAC then draws about 0.3 mA at tt at
+   every code.
+
+Wake with the gate line at vdd
+   Pulling the sources' gate line to vdd in power-down made the 10 uA reference slew about 2.5 pF
+   at wake, which took 160 ns. The line is now held in power-down by a switch in the reference
+   diode's drain. A switch at the gates left 6 mV of charge sharing. The DAC now wakes in 47 to
+   79 ns.
+
+Leakage of the switches
+   Minimum-length switches and logic leaked 140 to 165 nA at ff, 1.32 V, 85 C. Switches of
+   0.3 um length and smaller logic brought the DAC to 57 nA.
+
+MSB source out of saturation
+   At ss and 85 C, narrow switches pushed the MSB source out of saturation, and code 127 gave more
+   current than code 128. The switch widths now scale with the bit, up to 8 um on the MSB.
+
+Replica
+-------
+
+Output switches
+   Replica output switches of 1u/2u dropped 47 mV at mid-rail, which added to the droop and to the
+   chopping loss. They are now 3u/6u.
+
+Precharging C_rep to -Vref
+   With C_rep precharged to -Vref and integrated through zero, the finite-gain droop moved the
+   decision against the direction of the filter's cutoff shift. C_rep now integrates up from
+   zero, and Vref is subtracted by a switched capacitor at the comparator input.
+
+Reference stored in series with the comparator
+   A reference stored in series with the comparator input was attenuated differently from the
+   signal by the comparator's input capacitance of about 1 pF, which moved the threshold. The
+   threshold is now a capacitor ratio at one node.
 
 Comparator
 ----------

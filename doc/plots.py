@@ -22,21 +22,20 @@ from faiquad.post import code_at  # noqa: E402
 from faiquad.spicedata import column, read_wrdata  # noqa: E402
 
 
-def response(runs, corner, label, output):
+def response(runs, label, output):
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for name, style in (("calibrated", "-"), ("uncalibrated", "--")):
-        data = read_wrdata(os.path.join(runs, "calibrated", corner, name + "_ac.dat"))
-        axes.semilogx(column(data, "frequency") / 1e6, column(data, "gain_db"), style, label=name)
-    for name, style in (("lowest", ":"), ("highest", "-.")):
-        data = read_wrdata(os.path.join(runs, "tuning", corner, "tuning_%s.dat" % name))
-        axes.semilogx(column(data, "frequency") / 1e6, column(data, "gain_db"), style, label="code %s" % ("0" if name == "lowest" else "255"))
+    for corner, style in (("tt", "-"), ("slow", "--"), ("fast", ":")):
+        data = read_wrdata(os.path.join(runs, "calibrated", corner, "calibrated_ac.dat"))
+        axes.semilogx(column(data, "frequency") / 1e6, column(data, "gain_db"), style, label="calibrated, %s" % corner)
+    data = read_wrdata(os.path.join(runs, "calibrated", "tt", "uncalibrated_ac.dat"))
+    axes.semilogx(column(data, "frequency") / 1e6, column(data, "gain_db"), "-.", label="reset code, tt")
     axes.set_xlim(0.1, 200)
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower left", fontsize=8)
-    axes.set_title("response at %s, %s" % (corner, label), fontsize=9)
+    axes.set_title("response, %s" % label, fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -75,7 +74,7 @@ def main():
     parser.add_argument("--wake-at", type=float, default=102.5e-6)
     arguments = parser.parse_args()
     doc = os.path.join(ROOT, "doc")
-    response(arguments.runs, arguments.corner, arguments.label, os.path.join(doc, "response.png"))
+    response(arguments.runs, arguments.label, os.path.join(doc, "response.png"))
     startup(
         arguments.runs,
         arguments.corner,
