@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test clean
+.PHONY: all netlist test plots clean
 
 all: netlist ctrl
 	signoff sim signoff/faiquad.toml function --corner tt
@@ -19,6 +19,10 @@ test: netlist ctrl ctrl-gates
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# datasheet plots from the last signoff run
+plots:
+	python3 doc/plots.py build/signoff/faiquad/spec
 
 netlist: $(NETLISTS)
 

@@ -75,10 +75,16 @@ ibias in power-down
    sank 9.6 uA in power-down. A PMOS clamp now ties ibias to vdd in power-down, so the external
    source returns its current to vdd.
 
-vcm slow at wake
+vcm and iref slow at wake
    vcm is charged by one tail unit (12 uA at code 72, 3 uA at code 0) into about 1 pF of gates,
-   including the tuner's dummy OTA inputs. It takes 60 ns or more and overshoots to 0.86 V. A boost
-   of three more units for 50 ns after pd falls was tried but is not in the design.
+   and takes 593 ns to 0.2 % at slow and code 0. ntail is late only because iref is late. A boost
+   was built and simulated: for a window after pd falls, timed by a 2 uA current from iref into a
+   cap_cmim (60 ns at fast, 95 ns at slow), a copy of the vcm replica chain seven times the size and
+   a copy of five DAC reference diodes were joined to vcm and iref through single switches. At code
+   72 the whole core then woke in 162 ns at tt, 193 ns at slow and 137 ns at fast, against 963 ns at
+   slow without it. In the whole chip, however, the search then ended at code 192 at tt (the MSB
+   trial decided wrong) and operating points at slow failed, and bias and DAC leaked 253 nA in
+   power-down at fast against 159 nA. The boost is not in the design.
 
 DAC
 ---
@@ -98,8 +104,8 @@ Switched sources
 Wake with the gate line at vdd
    Pulling the sources' gate line to vdd in power-down made the 10 uA reference slew about 2.5 pF
    at wake, which took 160 ns. The line is now held in power-down by a switch in the reference
-   diode's drain. A switch at the gates left 6 mV of charge sharing. The DAC now wakes in 47 to
-   79 ns.
+   diode's drain, and the DAC alone wakes in 47 to 79 ns. A switch at the gates left 6 mV of charge
+   sharing.
 
 Leakage of the switches
    Minimum-length switches and logic leaked 140 to 165 nA at ff, 1.32 V, 85 C. Switches of
@@ -126,6 +132,63 @@ Reference stored in series with the comparator
    signal by the comparator's input capacitance of about 1 pF, which moved the threshold. The
    threshold is now a capacitor ratio at one node.
 
+Dummy OTAs on the replica node
+   With two dummy OTAs on the replica node and OTAs of about 20 dB gain, the integrator's droop
+   over one period (x = T·Go/C above 1) was so large that the decision never flipped at any code.
+   With a 40 dB OTA it flipped, but turned down again above code 80, so a search walked to 255. The
+   dummies are removed. C_rep is larger (4.52 pF drawn, about 7.5 pF effective), k is 1/2 and the
+   threshold is half the reference, which gives x of about 0.1 at code 64 and a decision monotonic
+   to code 200 at every corner. The finite-gain loss of the filter is no longer matched by the
+   replica, and C_rep is trimmed at tt instead. The replica then reads about 7 % too much Gm/C
+   against the filter at fast and 1 to 2 % at slow.
+
+Loads in triode at high codes
+   A 150 mV output swing on top of a common mode above vcm put the replica OTA's PMOS loads in
+   triode, so the decision turned down above code 80 to 120 even without dummies. Halving the
+   threshold to about 80 mV, with the larger C_rep, keeps them in saturation.
+
+Hold step
+   The held value fell 8.5 mV (5 %) at the strobe edge, because the output short turned on before
+   the output switches opened. The short is now delayed by two inverters.
+
+Reset onto vcm
+   Resetting the plates to vcm kicked vcm by up to 0.3 V at every reset. The plates are now
+   shorted together and tied to the OTA output, which sets their common mode.
+
+Memory of the previous trial
+   Reset switches sized for the smaller capacitors left 3 to 4 % of the previous value on C_rep.
+   They are now 4u/8u, and the plate short 8u/16u.
+
+Floating plates after power-down
+   Without a common-mode path the plates sat near 0.97 V after power-down, which wrecked the MSB
+   trial, and the search ended at code 192 at tt. The plate common-mode switch to the OTA output
+   fixed it, and the search now ends at code 64 at tt.
+
+Common mode after a large code step
+   At slow and fast the replica OTA's output common mode dipped after the MSB trial's code step
+   and then sat up to 0.17 V above vcm (0.93 V at slow) for several trials, so the PMOS loads went
+   into triode and the searches ended at codes 240 (slow) and 128 (fast). At tt the same fault
+   sent 1 of 10 mismatch samples to code 192. The CMFB held its sense node at vcm the whole time:
+   the bypass capacitors and the sense node's own capacitance form a divider, so a fast
+   common-mode step reaches the sense node only in part, and the rest settles through the 2 MΩ
+   sense resistors in 150 to 400 ns, longer than one 150 ns trial. The CMFB now has an rst input
+   that also closes its sense short. The tuner drives it with rst_int, while the replica shorts its
+   outputs anyway, and the filter ties it low. The stepped common mode then stays within 18 mV of
+   vcm, and the stepped decisions read at most 1.0 mV (slow), 0.3 mV (tt) and 0.4 mV (fast) away
+   from the held ones in a replica testbench. C_rep is 38.6 um square instead of 38.8 um, which
+   brings the tt flip back to code 63.
+
+Trial memory on C_rep at slow
+   After the 50 ns reset about 1 mV (1.2 %) of the previous trial's held value remains on C_rep at
+   slow, which moves a decision by about 0.5 mV. A plate short three times as wide cleared C_rep but
+   left up to 2.9 mV between the comparator plates at the end of the reset, and was dropped. This
+   is not fixed.
+
+Wide single-finger reset switch
+   A 48 um single-finger PMOS in the plate short did not conduct in simulation, and C_rep kept its
+   charge through the reset. Split into fingers of 6 um it worked. Wide switches are drawn with
+   fingers.
+
 Comparator
 ----------
 
@@ -146,6 +209,12 @@ Offset
    The offset was 0.6 to 0.68 mV (1 sigma), the latch offset divided by a preamplifier gain of
    only 7, plus narrow rppd loads. Loads 2 um wide and a second gain stage brought it to
    0.50 mV over 20 samples at tt.
+
+Preamplifier lag
+   The latch fired at the strobe edge while the preamplifier still lagged the ramping replica
+   output, so inside the tuner cmp rose only above about 14 mV. The latch clock is now strobe ANDed
+   with a copy delayed by an rppd and cap_cmim, 22 to 36 ns over the corners, so the preamplifier
+   settles on the held value first. A 0.3 mV input is then resolved after a 60 mV ramp.
 
 Hold latch at its metastable point
    The DC operating point leaves the hold latch balanced, and at fast it then draws about 0.2 mA

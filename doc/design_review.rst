@@ -24,11 +24,13 @@ First review
        Gm·Rout moves about 8 dB over the code range, so the calibrated cutoff spread by 5 to 8 %
        across corners. Sense resistors of 200 kΩ added 1.9 to 4.1 %.
      - blocks cutoff_calibrated
-     - Sense resistors of at least 2 MΩ, bypassed. The replica node carries the output
-       conductance of node X per unit Gm, with the same two dummy OTAs and sense pair. OTA gain
-       of at least 34 dB.
-     - cutoff_calibrated at every corner (calibrated testbench). The run at the code extremes
-       (slow at 85 C, fast at -40 C) is pending.
+     - Sense resistors of at least 2 MΩ, bypassed. The plan gave the replica node the output
+       conductance of node X with two dummy OTAs, and the OTA a gain of at least 34 dB. The OTA
+       reaches only about 20 dB, and at that gain the dummies stopped the replica's decision from
+       flipping, so they were removed and C_rep is trimmed at tt. The filter capacitors are drawn
+       for the finite gain at code 72 and tt.
+     - cutoff_calibrated at every corner (calibrated testbench), which misses at slow and fast.
+       The run at the code extremes (slow at 85 C, fast at -40 C) is pending.
    * - R2
      - A 6-bit DAC of 12 + code units could not reach 10.5 MHz at ss, 85 C, wcs, nor 9.5 MHz at
        ff, -40 C, bcs.
@@ -90,6 +92,10 @@ First review
 Second review
 -------------
 
+The second review worked its cases on the plan before any circuit existed. Cases S2 and S4 were
+checked in a directed Icarus testbench of cal_ctrl, with the clock stopped and running in
+power-down, which is not yet part of the project. The project's own logic bench is pending.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 12 28 25
@@ -119,9 +125,8 @@ Second review
      - Chopping at the falling edge makes the offset cancel only at a 50 % clock duty cycle. At
        45 % the residue of a 20 mV offset is about 3.3 % of the cutoff.
      - can block cutoff_calibrated_mismatch
-     - See the replica's description for the scheme used. Calibrated runs with 45 % and 55 %
-       clocks and a planted offset are pending.
-     - pending
+     - Not fixed. The replica still chops at the falling clock edge.
+     - Calibrated runs with 45 % and 55 % clocks and a planted offset are pending.
    * - S4
      - An enable cycle made while pd is high is never seen, because the en synchroniser keeps
        its old value with the clock gated. No calibration runs at the next wake.
@@ -129,3 +134,34 @@ Second review
      - en low clears the en synchroniser asynchronously, so the first clocks after wake see a
        rising en.
      - cal_ctrl. The logic bench case is pending with the logic bench.
+
+Changes since the plan
+----------------------
+
+The first cut of the blocks departs from the plan in the points below. They have not been
+through a review of their own, which is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - block
+     - change
+   * - tuner
+     - No dummy OTAs on the replica node. C_rep is trimmed at tt instead of matching the filter's
+       finite-gain loss.
+   * - replica
+     - k of 1/2 and a decision threshold of half the reference, through a capacitor ratio at the
+       comparator input.
+   * - comparator
+     - The latch decides 22 to 36 ns after strobe rises, on the held replica output.
+   * - dac
+     - The ntail diode is eight units at (24 + code) x 1 uA, which gives the same ntail voltage as
+       four units at half the current. Each bit steers its current to ntail or to a dump node.
+   * - cmfb
+     - Two windows after pd falls: cmc tied to the outputs for about 40 ns, and the sense midpoint
+       tied to the outputs for about 100 ns. An rst input that ties the sense midpoint to the
+       outputs, driven by rst_int in the tuner and tied low in the filter.
+   * - bias
+     - ibias is clamped to vdd in power-down, so a bias source that stays on returns its current
+       to vdd.

@@ -7,11 +7,11 @@
 xinput inp inn xp xn cmcx ntail vdd vss ota
 xdamping xn xp xp xn cmcx ntail vdd vss ota
 xfeedback outn outp xp xn cmcx ntail vdd vss ota
-xcmfbx xp xn vcm cmcx_amp nbias pd vdd vss cmfb
+xcmfbx xp xn vcm cmcx_amp nbias pd vss vdd vss cmfb
 
 * node y: integrator
 xintegrator xp xn outp outn cmcy ntail vdd vss ota
-xcmfby outp outn vcm cmcy_amp nbias pd vdd vss cmfb
+xcmfby outp outn vcm cmcy_amp nbias pd vss vdd vss cmfb
 
 * floating capacitors, square cap_cmim at 1.5 fF/um2
 xc1 xp xn cap_cmim w={sqrt(c1/1.5e-15)*1e-6} l={sqrt(c1/1.5e-15)*1e-6} m=1

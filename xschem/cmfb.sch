@@ -10,6 +10,7 @@ C {ipin.sym} -300 80 0 0 {name=p3 lab=vcm}
 C {opin.sym} -300 120 0 0 {name=p4 lab=cmc}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=nbias}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=pd}
+C {ipin.sym} -300 220 0 0 {name=p9 lab=rst}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5u l=1360u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, light load on the node"}
@@ -122,12 +123,12 @@ C {lab_pin.sym} 220 570 0 0 {name=l_M14_d sig_type=std_logic lab=sense}
 C {lab_pin.sym} 180 600 0 0 {name=l_M14_g sig_type=std_logic lab=sense_ramp}
 C {lab_pin.sym} 220 630 0 0 {name=l_M14_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l_M14_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M15 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="window buffer, minimum"}
-C {lab_pin.sym} 420 630 0 0 {name=l_M15_d sig_type=std_logic lab=senseb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M15 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="nor with rst, series pair"}
+C {lab_pin.sym} 420 630 0 0 {name=l_M15_d sig_type=std_logic lab=sense_stack}
 C {lab_pin.sym} 380 600 0 0 {name=l_M15_g sig_type=std_logic lab=sense}
 C {lab_pin.sym} 420 570 0 0 {name=l_M15_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l_M15_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M16 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="window buffer, minimum"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M16 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="nor with rst, minimum"}
 C {lab_pin.sym} 620 570 0 0 {name=l_M16_d sig_type=std_logic lab=senseb}
 C {lab_pin.sym} 580 600 0 0 {name=l_M16_g sig_type=std_logic lab=sense}
 C {lab_pin.sym} 620 630 0 0 {name=l_M16_s sig_type=std_logic lab=vss}
@@ -154,7 +155,7 @@ C {lab_pin.sym} 1420 570 0 0 {name=l_M20_s sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1420 600 0 0 {name=l_M20_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M21 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="sense short, small injection"}
 C {lab_pin.sym} 20 770 0 0 {name=l_M21_d sig_type=std_logic lab=outp}
-C {lab_pin.sym} -20 800 0 0 {name=l_M21_g sig_type=std_logic lab=sense}
+C {lab_pin.sym} -20 800 0 0 {name=l_M21_g sig_type=std_logic lab=sense_on}
 C {lab_pin.sym} 20 830 0 0 {name=l_M21_s sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 800 0 0 {name=l_M21_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=M22 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="sense short, small injection"}
@@ -164,7 +165,7 @@ C {lab_pin.sym} 220 770 0 0 {name=l_M22_s sig_type=std_logic lab=mid}
 C {lab_pin.sym} 220 800 0 0 {name=l_M22_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M23 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="sense short, small injection"}
 C {lab_pin.sym} 420 770 0 0 {name=l_M23_d sig_type=std_logic lab=outn}
-C {lab_pin.sym} 380 800 0 0 {name=l_M23_g sig_type=std_logic lab=sense}
+C {lab_pin.sym} 380 800 0 0 {name=l_M23_g sig_type=std_logic lab=sense_on}
 C {lab_pin.sym} 420 830 0 0 {name=l_M23_s sig_type=std_logic lab=mid}
 C {lab_pin.sym} 420 800 0 0 {name=l_M23_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M24 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="sense short, small injection"}
@@ -178,3 +179,25 @@ C {lab_pin.sym} 800 830 0 0 {name=l_C5_m sig_type=std_logic lab=vss}
 C {capa.sym} 1000 800 0 0 {name=C6 value=2f m=1 comment="wire load estimate"}
 C {lab_pin.sym} 1000 770 0 0 {name=l_C6_p sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1000 830 0 0 {name=l_C6_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M27 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="nor with rst, series pair"}
+C {lab_pin.sym} 20 1030 0 0 {name=l_M27_d sig_type=std_logic lab=senseb}
+C {lab_pin.sym} -20 1000 0 0 {name=l_M27_g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 20 970 0 0 {name=l_M27_s sig_type=std_logic lab=sense_stack}
+C {lab_pin.sym} 20 1000 0 0 {name=l_M27_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M28 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="nor with rst, minimum"}
+C {lab_pin.sym} 220 970 0 0 {name=l_M28_d sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 180 1000 0 0 {name=l_M28_g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 220 1030 0 0 {name=l_M28_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1000 0 0 {name=l_M28_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M29 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="switch gate buffer, minimum"}
+C {lab_pin.sym} 420 1030 0 0 {name=l_M29_d sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 380 1000 0 0 {name=l_M29_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 420 970 0 0 {name=l_M29_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1000 0 0 {name=l_M29_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=M30 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="switch gate buffer, minimum"}
+C {lab_pin.sym} 620 970 0 0 {name=l_M30_d sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 580 1000 0 0 {name=l_M30_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 620 1030 0 0 {name=l_M30_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1000 0 0 {name=l_M30_b sig_type=std_logic lab=vss}
+T {The sense short also closes while rst is high, so the sense capacitors lose the charge
+that a code step leaves on them. rst must only be high while the outputs are shorted.} 0 1100 0 0 0.3 0.3 {}

@@ -28,6 +28,9 @@ T {nbias} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=pd dir=in}
 L 4 -100 80 -80 80 {}
 T {pd} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=rst dir=in}
+L 4 -100 100 -80 100 {}
+T {rst} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=vdd dir=inout}
 L 4 80 20 100 20 {}
 T {vdd} 75 14 0 1 0.2 0.2 {}

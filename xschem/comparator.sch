@@ -172,7 +172,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 comment="fast evaluate switch"}
 C {lab_pin.sym} 800 770 2 0 {name=l45 lab=sa_tail}
-C {lab_pin.sym} 760 800 0 0 {name=l46 lab=strobe}
+C {lab_pin.sym} 760 800 0 0 {name=l46 lab=clock}
 C {lab_pin.sym} 800 830 2 0 {name=l47 lab=vss}
 C {lab_pin.sym} 800 800 2 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 600 0 0 {name=MLATP
@@ -256,7 +256,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 comment="precharge in the low strobe"}
 C {lab_pin.sym} 1320 170 2 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1280 200 0 0 {name=l74 lab=strobe}
+C {lab_pin.sym} 1280 200 0 0 {name=l74 lab=clock}
 C {lab_pin.sym} 1320 230 2 0 {name=l75 lab=latch_n}
 C {lab_pin.sym} 1320 200 2 0 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 200 0 0 {name=MRSTP
@@ -268,7 +268,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 comment="precharge in the low strobe"}
 C {lab_pin.sym} 1580 170 2 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1540 200 0 0 {name=l78 lab=strobe}
+C {lab_pin.sym} 1540 200 0 0 {name=l78 lab=clock}
 C {lab_pin.sym} 1580 230 2 0 {name=l79 lab=latch_p}
 C {lab_pin.sym} 1580 200 2 0 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=MRSTDP
@@ -280,7 +280,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 comment="clears the previous decision"}
 C {lab_pin.sym} 1320 370 2 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1280 400 0 0 {name=l82 lab=strobe}
+C {lab_pin.sym} 1280 400 0 0 {name=l82 lab=clock}
 C {lab_pin.sym} 1320 430 2 0 {name=l83 lab=sa_dp}
 C {lab_pin.sym} 1320 400 2 0 {name=l84 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=MRSTDN
@@ -292,7 +292,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 comment="clears the previous decision"}
 C {lab_pin.sym} 1580 370 2 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1540 400 0 0 {name=l86 lab=strobe}
+C {lab_pin.sym} 1540 400 0 0 {name=l86 lab=clock}
 C {lab_pin.sym} 1580 430 2 0 {name=l87 lab=sa_dn}
 C {lab_pin.sym} 1580 400 2 0 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MSETP
@@ -511,3 +511,157 @@ value=1f
 comment="wire load estimate"}
 C {lab_pin.sym} 1820 370 0 0 {name=l159 lab=latch_p}
 C {lab_pin.sym} 1820 430 2 0 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MDP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 20 1170 2 0 {name=l_MDP_t lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l_MDP_g lab=strobe}
+C {lab_pin.sym} 20 1230 2 0 {name=l_MDP_b lab=strobe_b}
+C {lab_pin.sym} 20 1200 2 0 {name=l_MDP_w lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MDN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 20 1370 2 0 {name=l_MDN_t lab=strobe_b}
+C {lab_pin.sym} -20 1400 0 0 {name=l_MDN_g lab=strobe}
+C {lab_pin.sym} 20 1430 2 0 {name=l_MDN_b lab=vss}
+C {lab_pin.sym} 20 1400 2 0 {name=l_MDN_w lab=vss}
+C {sg13g2_pr/rppd.sym} 260 1200 0 0 {name=RDLY
+w=0.5e-6
+l=154e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+comment="80 kohm, sets the latch delay"}
+C {lab_pin.sym} 260 1170 0 0 {name=l_RDLY_p lab=strobe_b}
+C {lab_pin.sym} 260 1230 2 0 {name=l_RDLY_m lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 260 1400 0 0 {name=CDLY
+w=18e-6
+l=18e-6
+model=cap_cmim
+spiceprefix=X
+m=1
+comment="0.49 pf, 39 ns with rdly"}
+C {lab_pin.sym} 260 1370 0 0 {name=l_CDLY_p lab=ramp}
+C {lab_pin.sym} 260 1430 2 0 {name=l_CDLY_m lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MLP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 540 1170 2 0 {name=l_MLP_t lab=vdd}
+C {lab_pin.sym} 500 1200 0 0 {name=l_MLP_g lab=ramp}
+C {lab_pin.sym} 540 1230 2 0 {name=l_MLP_b lab=late}
+C {lab_pin.sym} 540 1200 2 0 {name=l_MLP_w lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MLN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 540 1370 2 0 {name=l_MLN_t lab=late}
+C {lab_pin.sym} 500 1400 0 0 {name=l_MLN_g lab=ramp}
+C {lab_pin.sym} 540 1430 2 0 {name=l_MLN_b lab=vss}
+C {lab_pin.sym} 540 1400 2 0 {name=l_MLN_w lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MPA1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 800 1170 2 0 {name=l_MPA1_t lab=vdd}
+C {lab_pin.sym} 760 1200 0 0 {name=l_MPA1_g lab=strobe}
+C {lab_pin.sym} 800 1230 2 0 {name=l_MPA1_b lab=clock_b}
+C {lab_pin.sym} 800 1200 2 0 {name=l_MPA1_w lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MPA2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 1060 1170 2 0 {name=l_MPA2_t lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l_MPA2_g lab=late}
+C {lab_pin.sym} 1060 1230 2 0 {name=l_MPA2_b lab=clock_b}
+C {lab_pin.sym} 1060 1200 2 0 {name=l_MPA2_w lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MNA1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 800 1370 2 0 {name=l_MNA1_t lab=clock_b}
+C {lab_pin.sym} 760 1400 0 0 {name=l_MNA1_g lab=strobe}
+C {lab_pin.sym} 800 1430 2 0 {name=l_MNA1_b lab=nand_x}
+C {lab_pin.sym} 800 1400 2 0 {name=l_MNA1_w lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MNA2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 1060 1370 2 0 {name=l_MNA2_t lab=nand_x}
+C {lab_pin.sym} 1020 1400 0 0 {name=l_MNA2_g lab=late}
+C {lab_pin.sym} 1060 1430 2 0 {name=l_MNA2_b lab=vss}
+C {lab_pin.sym} 1060 1400 2 0 {name=l_MNA2_w lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MCP
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+comment="drives five latch gates"}
+C {lab_pin.sym} 1320 1170 2 0 {name=l_MCP_t lab=vdd}
+C {lab_pin.sym} 1280 1200 0 0 {name=l_MCP_g lab=clock_b}
+C {lab_pin.sym} 1320 1230 2 0 {name=l_MCP_b lab=clock}
+C {lab_pin.sym} 1320 1200 2 0 {name=l_MCP_w lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MCN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+comment="drives five latch gates"}
+C {lab_pin.sym} 1320 1370 2 0 {name=l_MCN_t lab=clock}
+C {lab_pin.sym} 1280 1400 0 0 {name=l_MCN_g lab=clock_b}
+C {lab_pin.sym} 1320 1430 2 0 {name=l_MCN_b lab=vss}
+C {lab_pin.sym} 1320 1400 2 0 {name=l_MCN_w lab=vss}
+C {capa.sym} 1560 1200 0 0 {name=CWRAMP
+m=1
+value=2f
+comment="wire load estimate"}
+C {lab_pin.sym} 1560 1170 0 0 {name=l_CWRAMP_p lab=ramp}
+C {lab_pin.sym} 1560 1230 2 0 {name=l_CWRAMP_m lab=vss}
+C {capa.sym} 1560 1400 0 0 {name=CWCLOCK
+m=1
+value=3f
+comment="wire load estimate"}
+C {lab_pin.sym} 1560 1370 0 0 {name=l_CWCLOCK_p lab=clock}
+C {lab_pin.sym} 1560 1430 2 0 {name=l_CWCLOCK_m lab=vss}
+T {the latch clock rises about 27 ns after strobe, so the preamplifier has settled on the held input.
+it falls with strobe.} 0 1080 0 0 0.3 0.3 {}

@@ -1,0 +1,107 @@
+Faiquad datasheet
+=================
+
+Faiquad is a fourth-order Gm-C lowpass with a 10 MHz cutoff for the baseband of a duty-cycled
+receiver, in IHP SG13G2 (sg13_lv devices, rppd degeneration, cap_cmim capacitors). Its
+denominator is the equal-ripple-delay polynomial (s^2+1.929s+1.156)(s^2+1.489s+2.57), normalised
+to a -3 dB point at 1 rad/s, built as two four-OTA biquads with section Qs of 0.557 and 1.077.
+Every transconductor is a double differential pair, and one 8-bit current DAC scales every tail.
+A successive-approximation search sets the DAC at enable from a replica integrator, and the code
+is held through power-down.
+
+Every figure below comes from the schematic (no layout is drawn yet) in ngspice, from the run
+named with it. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast
+(ff, 1.32 V, 85 C, bcs passives).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - inp, inn
+     - in
+     - signal, 0.4 Vpp differential at most, common mode vcm ± 25 mV, from 1 kΩ a side
+   * - outp, outn
+     - out
+     - filtered signal, 250 fF a side
+   * - vcm
+     - out
+     - common mode for the driving stage, loads under 1 uA
+   * - ibias
+     - in
+     - 10 uA sunk; clamped to vdd in power-down, so a source that stays on returns its current
+       to vdd
+   * - refp, refn
+     - in
+     - 0.2 V differential around vcm, used during calibration
+   * - clk
+     - in
+     - 20 MHz, may stop while pd is high
+   * - rst_n
+     - in
+     - asynchronous reset of the controller, released synchronously
+   * - en
+     - in
+     - a rising edge calibrates, low powers the analog down and keeps the code
+   * - pd
+     - in
+     - power-down with the code held
+   * - done
+     - out
+     - the code is final
+   * - cal_err
+     - out
+     - the search ended at code 0 or 255
+   * - code[7:0]
+     - out
+     - tuning code
+
+Operation
+---------
+
+After rst_n the controller holds the reset code 72 with done low, and the analog is powered
+down. A rising en releases the analog two clock edges later. After six start-up cycles the search
+runs eight bits from the MSB, three clock cycles a bit. In the reset cycle the trial code is put on
+the DAC and the replica capacitor is cleared. In the integrate cycle the replica OTA integrates a
+third of the reference onto C_rep for exactly one period, and its input and output connections
+are swapped at the falling clock edge, so the OTA's offset charge cancels. In the decide cycle the
+replica holds its output while strobe is high, and the comparator judges it against the reference
+through a capacitor ratio. A high cmp means that Gm is too high, and the trial bit is cleared.
+done rises 30 cycles after en, with the final code.
+
+While pd is high, the analog is off and the code and done are held, whether clk runs or stops. pd
+reaches the analog directly, without a clock edge. A search interrupted by pd or by a low en
+returns to the last completed code with done as it was, and only the next rising en
+recalibrates. An en cycle made during power-down is seen at wake, because a low en clears the en
+synchroniser at once.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Curves
+------
+
+.. figure:: response.png
+
+   Response with the calibrated code at tt, slow and fast, and with the reset code at tt
+   (calibrated testbench).
+
+.. figure:: calibration.png
+
+   Calibration from enable at tt, with 0.1 V differential at the input (startup testbench).
+
+.. figure:: wake.png
+
+   Wake-up after 100 us of power-down with the clock stopped, at tt (startup testbench).
+
+The plots are written by ``doc/plots.py`` from the data files of a signoff run.
