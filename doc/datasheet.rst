@@ -86,7 +86,16 @@ synchroniser at once.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The rows of the specification, each at its corners, are tabulated in the project's README with
+the run that made them. The main departures from the specification at this stage are these:
+
+- At the highest code the cutoff reaches only 8.45 MHz at slow and 85 C, 9.27 MHz at slow and
+  -40 C and 9.19 MHz at tt and 85 C, against 10.5 MHz. Above about code 120 the OTA's gain falls
+  to 12 to 15 dB and its loads lose headroom, so the cutoff stops rising.
+- Power-down draws 2.72 uA at fast, against 1 uA. Most of it is the leakage of the controller's
+  kit cells.
+- The OTA's DC gain is 12 to 23 dB, against the 34 dB that its budget asks. The filter
+  capacitors are drawn for that gain at code 72 and tt, so the passband gain is about -2 dB.
 
 Curves
 ------

@@ -175,8 +175,13 @@ Common mode after a large code step
    that also closes its sense short. The tuner drives it with rst_int, while the replica shorts its
    outputs anyway, and the filter ties it low. The stepped common mode then stays within 18 mV of
    vcm, and the stepped decisions read at most 1.0 mV (slow), 0.3 mV (tt) and 0.4 mV (fast) away
-   from the held ones in a replica testbench. C_rep is 38.6 um square instead of 38.8 um, which
-   brings the tt flip back to code 63.
+   from the held ones in a replica testbench.
+
+C_rep trim
+   With the sense short in place the search ended at code 61 at tt (9.89 MHz) and code 32 at
+   fast (9.47 MHz), and one mismatch sample at 9.49 MHz. Each half of C_rep is now 39.2 um square
+   instead of 38.6 um, which moves the tt search to code 67 (10.05 MHz) and fast to code 36
+   (9.67 MHz) in the calibrated testbench.
 
 Trial memory on C_rep at slow
    After the 50 ns reset about 1 mV (1.2 %) of the previous trial's held value remains on C_rep at

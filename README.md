@@ -20,7 +20,31 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), made by `signoff run signoff/faiquad.toml`
+on these sources. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff,
+1.32 V, 85 C, bcs passives). The tuning rows also run at the other end of the temperature range.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.1 dB | 23.6 dB | 28.3 dB | met |
+| cutoff_calibrated | 9.5 to 10.5 MHz | 10.05 MHz (code 67) | 9.68 MHz (code 118) | 9.67 MHz (code 36) | met |
+| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.70 to 10.19 MHz | | | met |
+| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.16 MHz | 9.25 MHz | 10.99 MHz | reported |
+| tuning_range_low, code 0, at -40 C / 85 C | at most 9.5 MHz | 7.61 / 5.77 MHz | 6.22 / 4.75 MHz | 9.38 / 7.01 MHz | met |
+| tuning_range_high, code 255, at -40 C / 85 C | at least 10.5 MHz | 12.72 / 9.19 MHz | 9.27 / 8.45 MHz | 16.78 / 11.87 MHz | missed, pending |
+| calibration_time | at most 2 us | 1.51 us | 1.51 us | 1.51 us | met |
+| wake_time, after 100 us of power-down | at most 300 ns | 167 ns | 198 ns | 252 ns | met |
+| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -57.5 dBc | -59.5 dBc | -57.0 dBc | met |
+| hd3_typical (stretch) | at most -60 dBc | -57.5 dBc | | | missed |
+| noise, 100 kHz to 10 MHz | at most 300 uVrms | 263 uVrms | 235 uVrms | 286 uVrms | met |
+| supply_current | at most 3 mA | 2.35 mA | | | met |
+| powerdown_current | at most 1 uA | | | 2.72 uA | missed, pending |
+| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 77.5 deg | 75.7 deg | 79.3 deg | met |
+| model_agreement, logic_bench, logic_reset, flow_* | | | | | not built, pending |
+
+The noise is the filter's, from .noise with the calibrated code held. The calibration and wake
+figures come from the co-simulated controller driving the transistors through the kit's buffer
+cells, and the power-down figure from the synthesised controller at transistor level.
 
 ## Use
 
