@@ -161,8 +161,8 @@ Memory of the previous trial
 
 Floating plates after power-down
    Without a common-mode path the plates sat near 0.97 V after power-down, which wrecked the MSB
-   trial, and the search ended at code 192 at tt. The plate common-mode switch to the OTA output
-   fixed it, and the search now ends at code 64 at tt.
+   trial, and the search ended at code 192 at tt. A switch from the plates to the OTA output now
+   sets their common mode, and with it the search ended at code 64 at tt.
 
 Common mode after a large code step
    At slow and fast the replica OTA's output common mode dipped after the MSB trial's code step
