@@ -39,6 +39,36 @@ def cutoff_hz(freq, gain_db, drop_db=3.0):
     return math.exp(f1 + (target - g1) * (f2 - f1) / (g2 - g1))
 
 
+# denominator of the equal-ripple-delay prototype, -3 dB at 1 rad/s
+PROTOTYPE_SECTIONS = ((1.929, 1.156), (1.489, 2.57))
+
+
+def _prototype_db(omega):
+    response = np.ones_like(omega, dtype=complex)
+    for damping, constant in PROTOTYPE_SECTIONS:
+        s = 1j * omega
+        response *= constant / (s * s + damping * s + constant)
+    return 20 * np.log10(np.abs(response))
+
+
+def _prototype_cutoff():
+    omega = np.logspace(-1, 1, 2001)
+    return cutoff_hz(omega, _prototype_db(omega))
+
+
+def shape_error_db(freq, gain_db, low=0.01, high=1.5):
+    """Largest magnitude error against the prototype, both normalised to their own
+    low-frequency gain and -3 dB frequency, from low to high times the cutoff."""
+    freq, gain_db = _finite_columns(freq, gain_db)
+    cutoff = cutoff_hz(freq, gain_db)
+    if freq[0] > low * cutoff or freq[-1] < high * cutoff:
+        raise MeasureError("sweep does not cover %.3g to %.3g times the cutoff" % (low, high))
+    band = (freq >= low * cutoff) & (freq <= high * cutoff)
+    omega = freq[band] / cutoff * _prototype_cutoff()
+    error = (gain_db[band] - gain_db[0]) - _prototype_db(omega)
+    return float(np.max(np.abs(error)))
+
+
 def settling_time(time, value, final, tolerance, start, dwell=0.2):
     """Time after start at which value last left final +- tolerance.
 

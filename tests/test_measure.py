@@ -191,3 +191,35 @@ def test_read_wrdata_case():
 def test_read_wrdata_refuses_bad_files(name):
     with pytest.raises(MeasureError):
         read_wrdata(os.path.join(CASES, name))
+
+
+# response shape
+
+def prototype_db(freq, cutoff):
+    omega = freq / cutoff * measure._prototype_cutoff()
+    return measure._prototype_db(omega)
+
+
+def test_shape_of_scaled_prototype_is_exact():
+    freq = np.logspace(4, 8, 4001)
+    assert measure.shape_error_db(freq, prototype_db(freq, 9.6e6) - 2.0) < 0.02
+
+
+def test_shape_error_of_butterworth():
+    # a fourth-order butterworth is flatter and steeper than the prototype
+    freq = np.logspace(4, 8, 401)
+    error = measure.shape_error_db(freq, lowpass_db(freq, 10e6, 4))
+    assert 1.0 < error < 10.0
+
+
+def test_shape_error_of_added_peak():
+    freq = np.logspace(4, 8, 401)
+    bump = 0.8 * np.exp(-np.log(freq / 5e6) ** 2 / 0.05)
+    error = measure.shape_error_db(freq, prototype_db(freq, 10e6) + bump)
+    assert 0.5 < error < 0.9
+
+
+def test_shape_of_short_sweep_fails():
+    freq = np.logspace(6, 7.1, 201)
+    with pytest.raises(MeasureError):
+        measure.shape_error_db(freq, prototype_db(freq, 10e6))
