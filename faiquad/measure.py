@@ -52,7 +52,7 @@ def _prototype_db(omega):
 
 
 def _prototype_cutoff():
-    omega = np.logspace(-1, 1, 2001)
+    omega = np.logspace(-3, 1, 8001)
     return cutoff_hz(omega, _prototype_db(omega))
 
 
