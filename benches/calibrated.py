@@ -69,6 +69,7 @@ vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 vrstn rst_n_src 0 pwl(0 0 100n 0 100.1n {vdd})
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 vpd pd_src 0 0
+.ic v(xdut.xcore.xtuner.xcomparator.hold_p)=0 v(xdut.xcore.xtuner.xcomparator.hold_n)={vdd}
 .tran 0.2n %g
 .control
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)
@@ -85,7 +86,7 @@ FILTER = """
 .param %s
 vsigp sigp cmin dc 0 ac 0.5 0
 vsign sign cmin dc 0 ac 0.5 180
-.ac dec 40 100k 200meg
+.ac dec 40 10k 200meg
 .noise v(outp, outn) vsigp dec 40 100k 10meg
 .control
 set wr_singlescale
@@ -109,10 +110,10 @@ def filter_figures(directory, name, code):
     core = "\n".join(line for line in core.splitlines() if not line.startswith(".param codebit"))
     run_deck(directory, name, "faiquad filter at code %d" % code, FILTER % (core, code_parameters(code), name, name))
     response = read_wrdata(os.path.join(directory, name + "_ac.dat"))
-    cutoff = measure.cutoff_hz(column(response, "frequency"), column(response, "gain_db"))
+    freq, gain = column(response, "frequency"), column(response, "gain_db")
     noise = read_wrdata(os.path.join(directory, name + "_noise.dat"))
     total = measure.integrated_noise(column(noise, "frequency"), column(noise, "onoise_spectrum"), 100e3, 10e6)
-    return cutoff, total
+    return measure.cutoff_hz(freq, gain), measure.shape_error_db(freq, gain), total
 
 
 def main():
@@ -123,8 +124,8 @@ def main():
         first_rise(column(data, "time"), column(data, "v(done)"), column(data, "v(vdd)")[0] / 2)
         code = code_at(data, -1)
 
-        cutoff, noise = filter_figures(directory, "calibrated", code)
-        uncalibrated, _ = filter_figures(directory, "uncalibrated", RESET_CODE)
+        cutoff, shape, noise = filter_figures(directory, "calibrated", code)
+        uncalibrated, _, _ = filter_figures(directory, "uncalibrated", RESET_CODE)
     except MeasureError as error:
         print("calibrated: %s" % error, file=sys.stderr)
         return 1
@@ -132,6 +133,7 @@ def main():
     print("cutoff_mhz = %.6g" % (cutoff / 1e6))
     print("cutoff_uncalibrated_mhz = %.6g" % (uncalibrated / 1e6))
     print("noise_uvrms = %.6g" % (noise * 1e6))
+    print("response_error_db = %.6g" % shape)
     return 0
 
 

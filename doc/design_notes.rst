@@ -20,17 +20,60 @@ HD3 at the lowest codes
    (fast) rely on the filter's own HD3 figure.
 
 Starved loads at code 255
-   PMOS loads of 40u/1u went into triode at the top code. They are now 120u/1u, which raised the
-   capacitance on cmc and slowed the wake-up.
-
-DC gain
-   Gm·Rout came out at 12 to 23 dB against the 34 dB budget. An sg13_lv NMOS at these lengths has
-   gm/gds of only 20 to 35, and 1.08 V leaves no room for cascodes.
+   PMOS loads of 40u/1u went into triode at the top code. They are now 300u/1u, whose saturation
+   voltage is 0.21 V at 210 uA, ss and 85 C.
 
 Headroom at slow and hot
-   At ss, 1.08 V, 85 C and code 150 the stack needs 1.30 V (tail 0.30 V, main pair Vgs 0.60 V,
-   signal 0.125 V, load 0.27 V). The main pair must stay in strong inversion for the cancellation
-   to hold over the code range, which is the main cost.
+   The first cut stacked 1.30 V at ss, 1.08 V, 85 C and code 150 (tail 0.30 V, main pair Vgs
+   0.60 V, signal 0.125 V, load 0.27 V), and the cutoff fell back above code 120. Three changes
+   bring the stack at code 255 inside 1.08 V. The main tail is four units instead of eight, so
+   the main pair carries 36 uA at code 72 and 105 uA at code 255. The main pair is 34.4u/2u, so
+   its Vgs is 0.46 V at code 255 and 85 C. The DAC diode and every tail unit are 8u/0.5u instead of
+   4u/0.5u, which halves the current density and brings the tail's saturation voltage from 0.207 V
+   to 0.175 V at ss and 85 C.
+
+   The stack at ss, 1.08 V and code 255 was computed at the signal peaks (0.2 V differential at
+   the input with its common mode 25 mV low, outputs held at vcm ± 0.1 V) with vcm at 0.72 V, in an
+   operating-point deck of one OTA:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - temperature
+        - tail beyond vdsat
+        - load beyond vdsat
+        - main pair beyond vdsat
+      * - -40 C
+        - 96 mV (tails and loads averaged)
+        - 96 mV
+        - 150 mV
+      * - 85 C
+        - 52 mV (tails and loads averaged)
+        - 52 mV
+        - 60 mV
+
+   The cutoff now rises up to code 255 at every corner and both temperature ends (tuning
+   testbench, smallest step ratio 1.013 at slow and -40 C).
+
+DC gain
+   An sg13_lv NMOS has an Early voltage of only 1 to 4 V even at L = 8 um (pocket implants), while
+   an sg13_lv PMOS reaches 10 to 40 V. The first cut's OTA gave 12 to 23 dB. Three ways were
+   simulated in the one-OTA deck at code 72:
+
+   #. Longer and wider devices alone (main pair 34.4u/2u, loads 300u/1u, fewer tail units): 24
+      to 25 dB at every corner.
+   #. A cascode whose gate is the same input (a self-cascode on the main pair): 28 dB at tt, but
+      the main pair sat 72 mV inside triode, and a cascode with its own bias line does not fit
+      between vcm and the pair's source at 1.08 V (the pair and cascode need 0.3 V and more than
+      the 0.45 V of the pair's Vgs).
+   #. An NMOS cross-coupled pair on the outputs with its tail from ntail in weak inversion (kept in
+      the design, M11 to M13). At most 60 % of the output conductance may be cancelled at ff and
+      -40 C so that the net conductance stays positive. It cancels 0.55 there and 0.40 at ss and
+      85 C, because its gm/I falls with temperature.
+
+   The tuning testbench prints the gain at the code where the cutoff crosses 10 MHz: 29.1 and
+   27.0 dB at slow (-40 C and 85 C), 31.0 and 28.4 dB at fast, 29.3 dB at tt. The budget of
+   34 dB is not met, and ota_gain stays in the pending list with these three attempts.
 
 CMFB
 ----

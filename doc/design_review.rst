@@ -165,3 +165,80 @@ through a review of their own, which is listed in ``signoff/pending``.
    * - bias
      - ibias is clamped to vdd in power-down, so a bias source that stays on returns its current
        to vdd.
+
+Third review
+------------
+
+The plan was revised after the first circuit (OTA gain and headroom, the response row, offset
+storage in the replica, the comparator's offset, the controller split into a hold part and a
+switched search part, the power-down budget, the drawn OTA and CMFB) and reviewed again by one
+reviewer with the requirements and the locked rows, by reading and short calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A cross-coupled PMOS pair beside the loads needs its own current source to follow the
+       tail. At slow, 1.08 V and -40 C that source and the pair's Vsg cap vcm at 0.55 V, below
+       the 0.58 V that the input side needs. 34 dB of gain at the code that slow and 85 C needs
+       asks 63 to 85 V of Early voltage from the first circuit's devices, which had 8.5 to 10.4 V.
+     - blocks the gain budget, tracking, the response row and tuning_range_high
+     - OTA_FIX
+     - ota_gain and tuning_step rows (tuning testbench, both temperature ends of every corner),
+       tuning_range_high.
+   * - T2
+     - A response row against the ideal response at 10 MHz cannot hold 0.5 dB: 34 dB of gain
+       alone leaves 0.56 dB at 15 MHz, and the cutoff error that the budget allows adds 0.27 to
+       0.5 dB.
+     - the row fails within the plan's own allowances
+     - The row compares shape: the response normalised to its own DC gain and -3 dB frequency,
+       against the prototype from 0.01 to 1.5 times the cutoff, at most 0.5 dB.
+     - response_error_db (calibrated testbench, every corner).
+   * - T3
+     - Auto-zero in unity gain leaves Vos/(1 + A), 1.85 % of the cutoff at a loop gain of 17, and
+       with C_rep on the output one reset period stores 73 % of the offset. A run that only
+       compares duty cycles misses a residue that does not depend on the duty cycle.
+     - degrades cutoff_calibrated_mismatch, or blocks calibration_time
+     - REPLICA_FIX
+     - Recorded duty-cycle and offset run (doc/records.rst).
+   * - T4
+     - pd drives the search part's switch, isolation and clear together, so at wake its flops
+       power up at random with the clear gone, and a state that looks like a search can drive a
+       trial code and then overwrite the held code.
+     - blocks wake_time and the held code in that case
+     - The hold part keeps the search part cleared and isolated until two gated clock edges after
+       pd falls, with the held code on the DAC.
+     - Not built yet: the controller split, its logic bench case and the powerdown testbench's
+       wake from opposite flop states are pending.
+   * - T5
+     - The power-down split did not close: about 0.4 uA of held logic, 0.1 uA of switched logic
+       and 1.0 uA of analog against 1 uA.
+     - blocks powerdown_current
+     - LEAK_FIX
+     - Itemised leakage record (doc/design_notes.rst). powerdown_current stays pending until the
+       controller split.
+
+The reviewer also raised three weaker cases without working them to the end:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - case
+     - outcome
+   * - A drawn-CMFB testbench with one OTA on cmc looks more stable than node X, which carries
+       three.
+     - The loop testbench of the drawn cells loads one CMFB with three OTAs (node X) and with one
+       (node Y), at codes 0 and 255.
+   * - Wider tails may stop ntail settling within one clock period at code 0.
+     - NTAIL_CASE
+   * - bias_startup compared with a fully powered start can take its reference from the wrong
+       state.
+     - The bias_startup row compares vcm after a supply ramp and after the leaked power-down state
+       with the operating point that nodesets place in the intended state.

@@ -195,3 +195,22 @@ def phase_margin_deg(freq, loop_gain):
     fraction = m1 / (m1 - m2)
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return 180.0 + crossing_phase
+
+
+def smallest_step_ratio(values):
+    """Smallest ratio of each value to the one before it."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("need at least two positive values")
+    return float(np.min(values[1:] / values[:-1]))
+
+
+def value_at_crossing(levels, values, target):
+    """values interpolated where levels first rises through target."""
+    levels, values = _finite_columns(levels, values)
+    above = np.nonzero(levels >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise MeasureError("levels do not rise through %.4g" % target)
+    index = above[0]
+    share = (target - levels[index - 1]) / (levels[index] - levels[index - 1])
+    return float(values[index - 1] + share * (values[index] - values[index - 1]))

@@ -116,13 +116,25 @@ def startup_figures(directory, wake_at, sleep_from, run_until):
     return figures, errors
 
 
-def tuning_figures(directory):
-    figures = {}
-    for name in ("lowest", "highest"):
-        data = read_wrdata(os.path.join(directory, "tuning_%s.dat" % name))
-        cutoff = measure.cutoff_hz(column(data, "frequency"), column(data, "gain_db"))
-        figures["cutoff_%s_code_mhz" % name] = cutoff / 1e6
-    return figures
+TUNING_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
+
+
+def tuning_figures(directory, codes=TUNING_CODES):
+    cutoffs = []
+    gains = []
+    for code in codes:
+        data = read_wrdata(os.path.join(directory, "tuning_%d.dat" % code))
+        cutoffs.append(measure.cutoff_hz(column(data, "frequency"), column(data, "gain_db")))
+        ota = read_wrdata(os.path.join(directory, "ota_%d.dat" % code))
+        gains.append(column(ota, "ota_db")[0])
+    for code, cutoff, gain in zip(codes, cutoffs, gains):
+        print("code %3d: cutoff %.3f MHz, ota gain %.1f dB" % (code, cutoff / 1e6, gain))
+    return {
+        "cutoff_lowest_code_mhz": cutoffs[0] / 1e6,
+        "cutoff_highest_code_mhz": cutoffs[-1] / 1e6,
+        "step_ratio_min": measure.smallest_step_ratio(cutoffs),
+        "ota_gain_db": measure.value_at_crossing(cutoffs, gains, 10e6),
+    }
 
 
 def stability_figures(directory):

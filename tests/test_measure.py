@@ -223,3 +223,34 @@ def test_shape_of_short_sweep_fails():
     freq = np.logspace(6, 7.1, 201)
     with pytest.raises(MeasureError):
         measure.shape_error_db(freq, prototype_db(freq, 10e6))
+
+
+# tuning sweep
+
+def test_smallest_step_ratio_in_either_order():
+    assert measure.smallest_step_ratio([1.0, 2.0, 2.2, 4.0]) == pytest.approx(1.1)
+    assert measure.smallest_step_ratio([1.0, 1.1, 2.2, 4.4]) == pytest.approx(1.1)
+
+
+def test_falling_step_gives_ratio_below_one():
+    assert measure.smallest_step_ratio([1.0, 2.0, 1.5]) == pytest.approx(0.75)
+
+
+def test_step_ratio_of_garbage_fails():
+    with pytest.raises(MeasureError):
+        measure.smallest_step_ratio([1.0, float("nan")])
+    with pytest.raises(MeasureError):
+        measure.smallest_step_ratio([2.0])
+
+
+def test_value_at_crossing_interpolates():
+    levels = [8e6, 9e6, 11e6, 12e6]
+    assert measure.value_at_crossing(levels, [30, 32, 36, 38], 10e6) == pytest.approx(34.0)
+    assert measure.value_at_crossing(levels, [38, 36, 32, 30], 10e6) == pytest.approx(34.0)
+
+
+def test_value_without_crossing_fails():
+    with pytest.raises(MeasureError):
+        measure.value_at_crossing([11e6, 12e6], [30, 31], 10e6)
+    with pytest.raises(MeasureError):
+        measure.value_at_crossing([8e6, 9e6], [30, 31], 10e6)
