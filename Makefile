@@ -14,6 +14,7 @@ all: netlist ctrl
 	signoff sim signoff/faiquad.toml function --corner tt
 
 include mk/ctrl.mk
+include mk/crossings.mk
 
 test: netlist ctrl ctrl-gates
 	python3 -m pytest -q tests

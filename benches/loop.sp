@@ -2,7 +2,7 @@ faiquad loop: common-mode loop of the drawn ota with its cmfb, on node x and nod
 
 * ntail: (24 + code) uA into an eight-unit diode, as the dac draws it
 iitail vdd ntail {(24 + code) * 1u}
-xmdiode ntail ntail 0 0 sg13_lv_nmos w=64u l=0.5u ng=8 m=1
+xmdiode ntail ntail 0 0 sg13_lv_nmos w=32u l=0.5u ng=8 m=1
 cwntail ntail 0 10f
 
 * nbias: 10 uA into the bias block's diode

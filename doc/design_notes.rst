@@ -20,60 +20,55 @@ HD3 at the lowest codes
    (fast) rely on the filter's own HD3 figure.
 
 Starved loads at code 255
-   PMOS loads of 40u/1u went into triode at the top code. They are now 300u/1u, whose saturation
-   voltage is 0.21 V at 210 uA, ss and 85 C.
+   PMOS loads of 40u/1u went into triode at the top code. They are now 120u/1u, which raised the
+   capacitance on cmc and slowed the wake-up.
 
 Headroom at slow and hot
-   The first cut stacked 1.30 V at ss, 1.08 V, 85 C and code 150 (tail 0.30 V, main pair Vgs
-   0.60 V, signal 0.125 V, load 0.27 V), and the cutoff fell back above code 120. Three changes
-   bring the stack at code 255 inside 1.08 V. The main tail is four units instead of eight, so
-   the main pair carries 36 uA at code 72 and 105 uA at code 255. The main pair is 34.4u/2u, so
-   its Vgs is 0.46 V at code 255 and 85 C. The DAC diode and every tail unit are 8u/0.5u instead of
-   4u/0.5u, which halves the current density and brings the tail's saturation voltage from 0.207 V
-   to 0.175 V at ss and 85 C.
+   At ss, 1.08 V, 85 C and code 150 the stack needs 1.30 V (tail 0.30 V, main pair Vgs 0.60 V,
+   signal 0.125 V, load 0.27 V). The main pair must stay in strong inversion for the cancellation
+   to hold over the code range, which is the main cost.
 
-   The stack at ss, 1.08 V and code 255 was computed at the signal peaks (0.2 V differential at
-   the input with its common mode 25 mV low, outputs held at vcm ± 0.1 V) with vcm at 0.72 V, in an
-   operating-point deck of one OTA:
+Redesign for gain and headroom, not adopted
+   A redesign was simulated in full and then set aside, and the OTA above is the one in use. It had
+   a main pair of 34.4u/2u, degeneration 9 squares, auxiliary pair 5u/2u with 6 squares, main
+   tail four DAC units and auxiliary tail half a unit (so the main pair carries 36 uA at code 72),
+   loads 300u/1u, an NMOS cross-coupled pair of 1u/2u with a tail of 1u/0.5u from ntail, DAC diode
+   and tail units of 8u/0.5u, the vcm replica's input device at the main pair's density, and the
+   filter capacitors drawn at 0.26 and 2.26 pF (section A) and 0.28 and 0.61 pF (section B).
 
-   .. list-table::
-      :header-rows: 1
+   In the tuning testbench at both temperature ends, the cutoff rose up to code 255
+   at every corner (smallest step ratio 1.013), code 255 reached 10.76 MHz at slow and 85 C and
+   code 0 gave 9.40 MHz at fast and -40 C. The response shape error at the 10 MHz code was 0.1 dB
+   at tt. In an operating-point deck of one OTA at ss, 1.08 V and code 255, tails and loads stood
+   52 mV (85 C) and 96 mV (-40 C) beyond saturation at the signal peaks with vcm at 0.72 V.
 
-      * - temperature
-        - tail beyond vdsat
-        - load beyond vdsat
-        - main pair beyond vdsat
-      * - -40 C
-        - 96 mV (tails and loads averaged)
-        - 96 mV
-        - 150 mV
-      * - 85 C
-        - 52 mV (tails and loads averaged)
-        - 52 mV
-        - 60 mV
-
-   The cutoff now rises up to code 255 at every corner and both temperature ends (tuning
-   testbench, smallest step ratio 1.013 at slow and -40 C).
+   In the whole run of signoff/faiquad.toml on that design, hd3 read -39,
+   -38 and -31 dBc at tt, slow and fast against -50. The cross-coupled pair runs in weak inversion
+   with 0.2 V differential across its gates, so it switches fully at the signal peaks, and its
+   current is far from linear. With the cross-coupled pair's tail switched off, hd3 still read -44,
+   -37 and -33 dBc, so the larger cause is the main pair itself. At 36 uA and a density of 2 uA per
+   square it has a much shorter linear range than the first cut's pair at 96 uA. wake_time read 362
+   and 391 ns at slow and fast, because the wider loads put about twice the gate capacitance on
+   cmc. The replica did not flip at slow (the search ended at code 255, then 206 with a taller
+   vcm), so cutoff_calibrated read 12.2 MHz there. The vcm replica also sat about 0.1 V below the
+   level that the headroom budget assumed. The OTA gain at the 10 MHz code was 27.0 to 31.0 dB.
 
 DC gain
-   An sg13_lv NMOS has an Early voltage of only 1 to 4 V even at L = 8 um (pocket implants), while
-   an sg13_lv PMOS reaches 10 to 40 V. The first cut's OTA gave 12 to 23 dB. Three ways were
-   simulated in the one-OTA deck at code 72:
+   An sg13_lv NMOS has an Early voltage of only 1 to 4 V even at L = 8 um, against 10 to 40 V for
+   an sg13_lv PMOS, so the input pairs set the output conductance. Three ways to 34 dB were
+   simulated in a deck of one OTA at code 72:
 
-   #. Longer and wider devices alone (main pair 34.4u/2u, loads 300u/1u, fewer tail units): 24
-      to 25 dB at every corner.
-   #. A cascode whose gate is the same input (a self-cascode on the main pair): 28 dB at tt, but
-      the main pair sat 72 mV inside triode, and a cascode with its own bias line does not fit
-      between vcm and the pair's source at 1.08 V (the pair and cascode need 0.3 V and more than
-      the 0.45 V of the pair's Vgs).
-   #. An NMOS cross-coupled pair on the outputs with its tail from ntail in weak inversion (kept in
-      the design, M11 to M13). At most 60 % of the output conductance may be cancelled at ff and
-      -40 C so that the net conductance stays positive. It cancels 0.55 there and 0.40 at ss and
-      85 C, because its gm/I falls with temperature.
+   #. Longer and wider devices alone (the redesign above without its cross-coupled pair): 24 to
+      25 dB at every corner.
+   #. A cascode with its gate on the same input (a self-cascode on the main pair): 28 dB at tt,
+      with the main pair 72 mV inside triode. A cascode with a bias line of its own does not fit,
+      because the pair and the cascode need more than the main pair's Vgs of about 0.45 V between
+      the outputs and the pair's sources.
+   #. An NMOS cross-coupled pair on the outputs, in weak inversion, with its tail from ntail. It
+      cancelled 0.55 of the output conductance at ff and -40 C and 0.40 at ss and 85 C, and the
+      gain reached 27 to 31 dB, but it ruined HD3 (above).
 
-   The tuning testbench prints the gain at the code where the cutoff crosses 10 MHz: 29.1 and
-   27.0 dB at slow (-40 C and 85 C), 31.0 and 28.4 dB at fast, 29.3 dB at tt. The budget of
-   34 dB is not met, and ota_gain stays in the pending list with these three attempts.
+   The first cut keeps 12 to 23 dB, and ota_gain stays in the pending list.
 
 CMFB
 ----

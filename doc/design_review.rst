@@ -138,8 +138,7 @@ power-down, which is not yet part of the project. The project's own logic bench 
 Changes since the plan
 ----------------------
 
-The first cut of the blocks departs from the plan in the points below. They have not been
-through a review of their own, which is listed in ``signoff/pending``.
+The first cut of the blocks departs from the plan in the points below.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +155,12 @@ through a review of their own, which is listed in ``signoff/pending``.
    * - comparator
      - The latch decides 22 to 36 ns after strobe rises, on the held replica output.
    * - dac
-     - The ntail diode is eight units at (24 + code) x 1 uA, which gives the same ntail voltage as
-       four units at half the current. Each bit steers its current to ntail or to a dump node.
+     - The ntail diode is eight units of 8u/0.5u at (24 + code) x 1 uA. Each bit steers its current
+       to ntail or to a dump node.
+   * - ota
+     - The main tail is four diode units and the auxiliary tail half a unit, so the main pair
+       carries half the DAC current. An NMOS cross-coupled pair with its own tail from ntail is
+       added on the outputs.
    * - cmfb
      - Two windows after pd falls: cmc tied to the outputs for about 40 ns, and the sense midpoint
        tied to the outputs for about 100 ns. An rst input that ties the sense midpoint to the
@@ -165,6 +168,70 @@ through a review of their own, which is listed in ``signoff/pending``.
    * - bias
      - ibias is clamped to vdd in power-down, so a bias source that stays on returns its current
        to vdd.
+
+Review of the changes since the plan
+-----------------------------------
+
+The DAC's diode, the CMFB's wake windows and rst input, the comparator's latch delay and the
+ibias clamp were reviewed by one reviewer who had only the specification, the plan and the
+schematics and netlists of those four blocks. The reviewer simulated each block alone at the
+corners in small decks of its own (no mismatch, no OTA, replica or controller), and estimated the
+ntail load at 3 pF for nine OTAs' tails. No fix below is built yet, and each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - bias: at ff, 1.32 V, 85 C in power-down the 10 uA forced into ibias returns through the
+       clamp into vdd (9.84 uA), while the real leakage of bias and DAC to vss is 0.16 uA. A
+       power-down figure read from the vdd source alone is off by the bias current, and the pin
+       sits 15 to 23 mV above vdd.
+     - blocks powerdown_current
+     - In power-down, sink ibias into a dummy NMOS diode to vss through a switch, and read the
+       power-down current at vss or as vdd plus ibias.
+     - Pending with powerdown_current.
+   * - U2
+     - bias: the ibias pin starts at vdd at wake and drains through the ibias switch. At ss,
+       1.08 V, -40 C, code 0 and 3 pF on ntail, ntail reaches 0.2 % 408 ns after pd falls with
+       1 pF on the pin (119 ns with 1 fF).
+     - blocks wake_time for a pin above about 0.5 pF
+     - The dummy diode of U1 (ntail in 119 ns with 1 to 2 pF on the pin).
+     - Pending. The startup testbench drives ibias from an ideal current source with 10 Mohm in
+       parallel and no pin capacitance.
+   * - U3
+     - cmfb: the hold window (65 ns at slow) closes while ntail is at 0.147 V of 0.373 V and vcm at
+       0.088 V of 0.592 V, so the error amplifier drives cmc to vdd until vcm arrives at 80 to
+       105 ns.
+     - degrades wake_time
+     - Start both windows from a bias-ready signal, or lengthen them and recheck the wake.
+     - Pending. wake_time passes at every corner in the startup testbench.
+   * - U4
+     - comparator: the latch delay depends on the previous strobe (15 to 21 ns with 50 ns low
+       between strobes, 22 to 36 ns for the first), which moves the threshold by up to 0.34 mV,
+       0.43 % of the 80 mV trip level.
+     - degrades cutoff_calibrated
+     - Reset the delay node to vdd while strobe is low.
+     - Pending.
+   * - U5
+     - comparator: a strobe of 22.5 to 25 ns (one clock phase) never fires the latch, and the
+       output keeps the previous decision.
+     - blocks calibration if strobe is one clock phase
+     - Strobe stays high for one whole clock period at least, checked in the logic bench.
+     - The present controller holds strobe high for a whole clock period. Pending with the
+       logic bench.
+
+The DAC's diode held in every case worked (279.1 uA against 279 uA at code 255, slow and -40 C,
+with 0.245 V across the sources, and a rising 127 to 128 step at every corner without mismatch),
+and the CMFB's rst path settles its sense node with a time constant of about 8 ns. The reviewer
+also found iref 16 to 19 % high at fast, because the iref mirror runs at 0.86 to 0.90 V of drain
+voltage against 0.36 to 0.39 V on its diode, which moves the cutoff at code 0 at fast and -40 C.
 
 Third review
 ------------
@@ -189,7 +256,10 @@ reviewer with the requirements and the locked rows, by reading and short calcula
        the 0.58 V that the input side needs. 34 dB of gain at the code that slow and 85 C needs
        asks 63 to 85 V of Early voltage from the first circuit's devices, which had 8.5 to 10.4 V.
      - blocks the gain budget, tracking, the response row and tuning_range_high
-     - OTA_FIX
+     - NMOS cross-coupled pair on the outputs with its tail from ntail, in weak inversion,
+       cancelling 0.55 of the output conductance at ff and -40 C and 0.40 at ss and 85 C. Main pair
+       34.4u/2u, loads 300u/1u. The gain at the 10 MHz code is 27 to 31 dB, short of 34 dB, after
+       the three ways listed in the design notes (DC gain), and ota_gain is pending.
      - ota_gain and tuning_step rows (tuning testbench, both temperature ends of every corner),
        tuning_range_high.
    * - T2
@@ -205,8 +275,9 @@ reviewer with the requirements and the locked rows, by reading and short calcula
        with C_rep on the output one reset period stores 73 % of the offset. A run that only
        compares duty cycles misses a residue that does not depend on the duty cycle.
      - degrades cutoff_calibrated_mismatch, or blocks calibration_time
-     - REPLICA_FIX
-     - Recorded duty-cycle and offset run (doc/records.rst).
+     - Not built yet. The replica still chops at the falling clock edge, so the offset cancels
+       only at 50 % duty.
+     - The recorded duty-cycle and offset run is pending.
    * - T4
      - pd drives the search part's switch, isolation and clear together, so at wake its flops
        power up at random with the clear gone, and a state that looks like a search can drive a
@@ -220,9 +291,9 @@ reviewer with the requirements and the locked rows, by reading and short calcula
      - The power-down split did not close: about 0.4 uA of held logic, 0.1 uA of switched logic
        and 1.0 uA of analog against 1 uA.
      - blocks powerdown_current
-     - LEAK_FIX
-     - Itemised leakage record (doc/design_notes.rst). powerdown_current stays pending until the
-       controller split.
+     - Not built yet. The first circuit's itemised figures are in the design notes, and the
+       series devices and the controller split are pending.
+     - powerdown_current, pending.
 
 The reviewer also raised three weaker cases without working them to the end:
 
@@ -237,7 +308,9 @@ The reviewer also raised three weaker cases without working them to the end:
      - The loop testbench of the drawn cells loads one CMFB with three OTAs (node X) and with one
        (node Y), at codes 0 and 255.
    * - Wider tails may stop ntail settling within one clock period at code 0.
-     - NTAIL_CASE
+     - The tails' total gate on ntail is 73 um at L = 0.5 um for each OTA, against 72 um in the
+       first cut, and the DAC diode is twice as wide at half the density. Settling within one clock
+       period at code 0 was not simulated on its own; wake_time covers ntail from power-down.
    * - bias_startup compared with a fully powered start can take its reference from the wrong
        state.
      - The bias_startup row compares vcm after a supply ramp and after the leaked power-down state

@@ -129,12 +129,18 @@ def tuning_figures(directory, codes=TUNING_CODES):
         gains.append(column(ota, "ota_db")[0])
     for code, cutoff, gain in zip(codes, cutoffs, gains):
         print("code %3d: cutoff %.3f MHz, ota gain %.1f dB" % (code, cutoff / 1e6, gain))
-    return {
+    figures = {
         "cutoff_lowest_code_mhz": cutoffs[0] / 1e6,
         "cutoff_highest_code_mhz": cutoffs[-1] / 1e6,
         "step_ratio_min": measure.smallest_step_ratio(cutoffs),
-        "ota_gain_db": measure.value_at_crossing(cutoffs, gains, 10e6),
     }
+
+    # a sweep that never reaches 10 MHz leaves the gain row without a figure
+    try:
+        figures["ota_gain_db"] = measure.value_at_crossing(cutoffs, gains, 10e6)
+    except MeasureError as error:
+        print("tuning: no ota gain at 10 MHz: %s" % error, file=sys.stderr)
+    return figures
 
 
 def stability_figures(directory):

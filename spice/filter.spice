@@ -9,6 +9,6 @@ xloops inp inn outp outn vcm ntail nbias pd vdd vss ax ax ay ay bx bx by by filt
 * the same filter with its common-mode loops brought out, for testbenches that open them
 .subckt filter_open inp inn outp outn vcm ntail nbias pd vdd vss
 + axamp axload ayamp ayload bxamp bxload byamp byload
-xsectiona inp inn midp midn vcm ntail nbias pd vdd vss axamp axload ayamp ayload biquad c1=0.26p c2=2.26p
-xsectionb midp midn outp outn vcm ntail nbias pd vdd vss bxamp bxload byamp byload biquad c1=0.28p c2=0.61p
+xsectiona inp inn midp midn vcm ntail nbias pd vdd vss axamp axload ayamp ayload biquad c1=1.08p c2=3.03p
+xsectionb midp midn outp outn vcm ntail nbias pd vdd vss bxamp bxload byamp byload biquad c1=1.87p c2=0.57p
 .ends filter_open
