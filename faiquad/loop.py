@@ -4,11 +4,8 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
-from faiquad import measure
 from faiquad.measure import MeasureError
-from faiquad.spicedata import column, read_wrdata
+from faiquad.post import loop_margin
 
 LOOPS = ("x", "y")
 CODES = (0, 255)
@@ -20,16 +17,7 @@ def loop_margins(directory):
     for code in CODES:
         for loop in LOOPS:
             stem = os.path.join(directory, "loop_%s_%d_" % (loop, code))
-            voltage = read_wrdata(stem + "v.dat")
-            current = read_wrdata(stem + "i.dat")
-            freq = column(voltage, "frequency")
-            if not np.array_equal(freq, column(current, "frequency")):
-                raise MeasureError("sweeps of loop %s at code %d differ" % (loop, code))
-            loop_gain = measure.middlebrook(
-                column(voltage, "tv_re") + 1j * column(voltage, "tv_im"),
-                column(current, "ti_re") + 1j * column(current, "ti_im"),
-            )
-            margins.append(("node %s code %d" % (loop, code), measure.phase_margin_deg(freq, loop_gain)))
+            margins.append(("node %s code %d" % (loop, code), loop_margin(stem)))
     return margins
 
 

@@ -143,22 +143,27 @@ def tuning_figures(directory, codes=TUNING_CODES):
     return figures
 
 
+def loop_margin(stem):
+    """Phase margin from the voltage and current injection records that start with stem."""
+    voltage = read_wrdata(stem + "v.dat")
+    current = read_wrdata(stem + "i.dat")
+    freq = column(voltage, "frequency")
+    if not np.array_equal(freq, column(current, "frequency")):
+        raise MeasureError("sweeps of %s differ" % os.path.basename(stem))
+    loop_gain = measure.middlebrook(
+        column(voltage, "tv_re") + 1j * column(voltage, "tv_im"),
+        column(current, "ti_re") + 1j * column(current, "ti_im"),
+    )
+    return measure.phase_margin_deg(freq, loop_gain)
+
+
 def stability_figures(directory):
     """Phase margin of every loop at every code, each printed under one name."""
     figures = []
     for code in (0, 72, 255):
         for loop in ("ax", "ay", "bx", "by"):
             stem = os.path.join(directory, "loop_%s_%d_" % (loop, code))
-            voltage = read_wrdata(stem + "v.dat")
-            current = read_wrdata(stem + "i.dat")
-            freq = column(voltage, "frequency")
-            if not np.array_equal(freq, column(current, "frequency")):
-                raise MeasureError("sweeps of loop %s differ" % loop)
-            loop_gain = measure.middlebrook(
-                column(voltage, "tv_re") + 1j * column(voltage, "tv_im"),
-                column(current, "ti_re") + 1j * column(current, "ti_im"),
-            )
-            figures.append(("loop %s code %d" % (loop, code), measure.phase_margin_deg(freq, loop_gain)))
+            figures.append(("loop %s code %d" % (loop, code), loop_margin(stem)))
     return figures
 
 
