@@ -15,6 +15,7 @@ all: netlist ctrl
 
 include mk/ctrl.mk
 include mk/crossings.mk
+include mk/leakage.mk
 
 test: netlist ctrl ctrl-gates
 	python3 -m pytest -q tests

@@ -105,6 +105,19 @@ Leakage through the wake switches
    pd, so it opens only after pd falls. One CMFB with its OTA then leaks 106 nA at fast, against
    57 nA before.
 
+Power-down leakage of the CMFB
+   At ff, 1.32 V and 85 C one CMFB drew 73 to 76 nA in power-down. The cmc pull-up M8 fed
+   three off paths: the error pair and its tail (20 nA), the diode-window switches into the
+   outputs near 0 V (34 nA, the PMOS M18 and M20 at minimum length being most of it), and the
+   window logic, whose off NMOS devices of 0.5 um length leaked more than minimum-length ones
+   (sg13_lv NMOS leaks about 2 nA/um at 0.13 um and 13 nA/um at 0.5 um there, while PMOS
+   leakage falls with length). An NMOS M31 opened by pd now sits above the error tail, M18 and
+   M20 are 8u/0.3u, and the off devices of the window logic are short NMOS or 0.3 um PMOS. M15
+   keeps its minimum length, because the sense NOR times the end of every replica reset. One
+   CMFB now draws 25 nA. The remaining 7 nA of the NMOS halves M17 and M19 is needed for the
+   window at slow, where the PMOS halves barely conduct. In the startup testbench the wake time moved from
+   167, 198 and 252 ns to 207, 248 and 173 ns at tt, slow and fast.
+
 Bias
 ----
 
@@ -123,6 +136,70 @@ vcm and iref slow at wake
    slow without it. In the whole chip, however, the search then ended at code 192 at tt (the MSB
    trial decided wrong) and operating points at slow failed, and bias and DAC leaked 253 nA in
    power-down at fast against 159 nA. The boost is not in the design.
+
+Power-down leakage of the bias
+   The bias block drew 110 nA in power-down at ff, 1.32 V and 85 C. M7 held the full supply
+   with its gate at 0 V under the pgate pull-up (67 nA), the vcm follower M13 stood over the
+   tail replica M14 (30 nA), and the ibias switch M1 leaked into the nbias clamp (11 nA). Each
+   path now has a second off device in series: MSW7 between pgate and M7, MSW13 over the
+   follower, and MSW1 in series with M1. MSW7 and MSW4 sit at the drains, so the mirrors see
+   no degeneration, and they are 8 um wide, because at 2 um the drain drop moved vcm by 9 mV at
+   fast. vcm then sits 2.4 to 2.5 mV below its former value at fast and at slow, code 72. The
+   block now draws 23 nA.
+
+ibias switch starved at slow
+   With M1 and MSW1 at 2 um each, the stack could not pass 10 uA at ss, 1.08 V and -40 C, where
+   nbias sits at 0.48 V and leaves the switches about 0.1 V of overdrive. The ibias pin rose to
+   1.6 V, part of the reference current went into the clamp's junction, and the calibration
+   ended at code 219 instead of 117. Both are now 8 um wide, and the pin sits at 0.56 V there
+   (0.75 V with the single 4 um switch before).
+
+Power-down current by branch
+   The branches below were measured with pd high from the leaked operating point, each block
+   on its own supply, averaged over 100 ns of transient, at ff, 1.32 V, 85 C and code 36 on the
+   schematic (``make leakage``, which writes every device above 0.5 nA to
+   build/records/leakage.txt). The OTA, comparator and replica are as in the first circuit.
+
+   ============================================================  ========  ========
+   branch                                                        first     now
+   ============================================================  ========  ========
+   bias: pgate pull-up M11 through M7 (now MSW7 in series)        67 nA     13 nA
+   bias: follower M13 over tail replica M14 (now MSW13)           30 nA     2.5 nA
+   bias: ibias switch M1 into the nbias clamp M3 (now MSW1)       11 nA     5.6 nA
+   bias: pd inverter M5                                           2.5 nA    0.5 nA
+   bias, whole block                                              110 nA    23 nA
+   dac: iref sink M4, fed by the sources' gate current (MSW4)     17 nA     7.1 nA
+   dac: steering switches into ntail (MCLR) and ground            16 nA     16 nA
+   dac, whole block                                               48 nA     38 nA
+   cmfb: error pair and tail, M2 and M3 (now M31)                 20 nA     2.5 nA
+   cmfb: diode-window PMOS M18 and M20                            27 nA     6.2 nA
+   cmfb: diode-window NMOS M17 and M19                            7.0 nA    7.0 nA
+   cmfb, one block                                                76 nA     25 nA
+   cmfb, five blocks                                              380 nA    126 nA
+   ota, one block                                                 34 nA     34 nA
+   comparator                                                     119 nA    116 nA
+   replica                                                        27 nA     27 nA
+   analog total                                                   995 nA    643 nA
+   ============================================================  ========  ========
+
+Second state of the vcm replica
+   A block testbench of the first circuit once settled at vcm = 0.445 V. With its real loads
+   (the whole core at code 72) the replica was started from six initial states (vcm, source,
+   kgate and pgate all at 0, 0.3, 0.445, 0.6, 0.9 and 1.2 V, 2 us transients) and swept in
+   supply from 0 to 1.4 V and back, at tt, slow and fast and at -40 C and 85 C. Every start
+   reached the same point, and the sweeps showed no hysteresis, so no second state exists in
+   this circuit and no start-up path was added. The bias_startup testbench keeps watching it
+   against an operating point placed by nodesets, because a fully powered start would take
+   its reference from whichever state it lands in.
+
+Wake from the fully leaked state
+   After a power-down long enough for every held line to reach its leakage balance, the
+   bias_startup testbench (pd high from the operating point, code 72) measured vcm and ntail
+   within 0.2 % after 168 and 142 ns at slow and -40 C, 128 and 116 ns at tt and -40 C, and
+   101 to 114 ns at fast. The first circuit took 110 and 113 ns at fast and 85 C in the same
+   testbench. The wake budget of 100 ns for the bias lines is therefore met after the startup
+   testbench's 100 us of sleep but not from the fully leaked state at the cold end. This is
+   not fixed.
 
 DAC
 ---
@@ -152,6 +229,16 @@ Leakage of the switches
 MSB source out of saturation
    At ss and 85 C, narrow switches pushed the MSB source out of saturation, and code 127 gave more
    current than code 128. The switch widths now scale with the bit, up to 8 um on the MSB.
+
+Gate current of the held reference line
+   In a long power-down the held iref line does not hold. The iref sink M4 of the bias leaked
+   17 nA and pulled the line to 0.56 V at ff and 85 C, where the gate current of the 290 um2 of
+   source gates (about 4.7 nA per 100 um2 at 0.76 V) grew to match it. The switch MSW4 in the
+   bias now opens the sink in power-down, the line rests near its working level, and the DAC
+   draws 38 nA instead of 48 nA. Most of the rest is the steering switches, which see the full
+   supply between the sources, still on, and ntail or ground (about 15 nA). At a fixed W/L
+   their leakage hardly changes with length beyond 0.3 um, and pulling the line to vdd to turn
+   the sources off costs 160 ns at wake, so this is not fixed.
 
 Replica
 -------

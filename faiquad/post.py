@@ -167,9 +167,54 @@ def stability_figures(directory):
     return figures
 
 
+def operating_point(path):
+    """Values of an operating point that wrdata wrote as one row under its names."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error)) from error
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError("%s is not one row of values" % path)
+    try:
+        return {name: float(value) for name, value in zip(lines[0], lines[1])}
+    except ValueError as error:
+        raise MeasureError("%s is not numeric" % path) from error
+
+
+def bias_startup_figures(directory, release_at=200e-9):
+    """vcm after a supply ramp and after power-down, against the operating point at the nodesets."""
+    reference = operating_point(os.path.join(directory, "bias_startup_op.dat"))
+    vcm_reference = float(column(reference, "vcm_reference"))
+    ntail_reference = float(column(reference, "ntail_reference"))
+    ramp = read_wrdata(os.path.join(directory, "bias_startup_ramp.dat"))
+    wake = read_wrdata(os.path.join(directory, "bias_startup_wake.dat"))
+    vcm_ramp = float(column(ramp, "v(vcm)")[-1])
+    vcm_wake = float(column(wake, "v(vcm)")[-1])
+    errors = {"ramp": abs(vcm_ramp - vcm_reference), "wake": abs(vcm_wake - vcm_reference)}
+
+    # wake of the bias lines from the leaked state, 0.2 % of the reference
+    time = column(wake, "time")
+    after = time >= release_at
+    figures = {
+        "vcm_reference_v": vcm_reference,
+        "vcm_ramp_v": vcm_ramp,
+        "vcm_wake_v": vcm_wake,
+        "vcm_error_mv": max(errors.values()) * 1e3,
+    }
+    for name, value, final in (("vcm", column(wake, "v(vcm)"), vcm_reference),
+                               ("ntail", column(wake, "v(xcore.ntail)"), ntail_reference)):
+        try:
+            settle = measure.settling_time(time[after], value[after], final, 0.002 * abs(final), release_at)
+            figures["wake_%s_ns" % name] = settle * 1e9
+        except MeasureError as error:
+            print("bias_startup: wake of %s: %s" % (name, error), file=sys.stderr)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("function", "hd3", "startup", "tuning", "stability"))
+    parser.add_argument("bench", choices=("function", "hd3", "startup", "tuning", "stability", "bias_startup"))
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--wake-at", type=float, default=102.5e-6)
     parser.add_argument("--sleep-from", type=float, default=2.5e-6)
@@ -188,6 +233,8 @@ def main(argv=None):
                 print("startup: %s" % error, file=sys.stderr)
         elif arguments.bench == "tuning":
             figures = tuning_figures(arguments.directory)
+        elif arguments.bench == "bias_startup":
+            figures = bias_startup_figures(arguments.directory)
         else:
             margins = stability_figures(arguments.directory)
             for label, margin in margins:

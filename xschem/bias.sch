@@ -12,10 +12,10 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=iref}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=pd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="blocks ibias in pd, small drop"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="blocks ibias in pd, wide for the drop at slow, stacked for leakage"}
 C {lab_pin.sym} 20 -30 0 0 {name=l_M1_d sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 20 30 0 0 {name=l_M1_s sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l_M1_s sig_type=std_logic lab=ibias_stack}
 C {lab_pin.sym} 20 0 0 0 {name=l_M1_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="nbias diode, 10 uA"}
 C {lab_pin.sym} 220 -30 0 0 {name=l_M2_d sig_type=std_logic lab=nbias}
@@ -33,11 +33,11 @@ C {lab_pin.sym} 580 0 0 0 {name=l_M16_g sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 620 -30 0 0 {name=l_M16_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l_M16_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="iref sink, 1:1"}
-C {lab_pin.sym} 820 -30 0 0 {name=l_M4_d sig_type=std_logic lab=iref}
+C {lab_pin.sym} 820 -30 0 0 {name=l_M4_d sig_type=std_logic lab=iref_sink}
 C {lab_pin.sym} 780 0 0 0 {name=l_M4_g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 30 0 0 {name=l_M4_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l_M4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="pd inverter, minimum"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M5 w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="pd inverter, off in pd, long l"}
 C {lab_pin.sym} 1020 30 0 0 {name=l_M5_d sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 980 0 0 0 {name=l_M5_g sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1020 -30 0 0 {name=l_M5_s sig_type=std_logic lab=vdd}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l_M6_g sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 30 0 0 {name=l_M6_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l_M6_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M7 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="one tail unit, feeds the mirror"}
-C {lab_pin.sym} 1420 -30 0 0 {name=l_M7_d sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1420 -30 0 0 {name=l_M7_d sig_type=std_logic lab=pgate_sink}
 C {lab_pin.sym} 1380 0 0 0 {name=l_M7_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1420 30 0 0 {name=l_M7_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l_M7_b sig_type=std_logic lab=vss}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l_M12_g sig_type=std_logic lab=kgate}
 C {lab_pin.sym} 820 230 0 0 {name=l_M12_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l_M12_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M13 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="follower, one unit"}
-C {lab_pin.sym} 1020 170 0 0 {name=l_M13_d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 170 0 0 {name=l_M13_d sig_type=std_logic lab=follower_drain}
 C {lab_pin.sym} 980 200 0 0 {name=l_M13_g sig_type=std_logic lab=kgate}
 C {lab_pin.sym} 1020 230 0 0 {name=l_M13_s sig_type=std_logic lab=source}
 C {lab_pin.sym} 1020 200 0 0 {name=l_M13_b sig_type=std_logic lab=vss}
@@ -98,3 +98,23 @@ C {lab_pin.sym} 0 430 0 0 {name=l_C1_m sig_type=std_logic lab=vss}
 C {capa.sym} 200 400 0 0 {name=C2 value=3f m=1 comment="wire load estimate"}
 C {lab_pin.sym} 200 370 0 0 {name=l_C2_p sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 200 430 0 0 {name=l_C2_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MSW1 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="second off device on ibias in pd, wide for the drop at slow"}
+C {lab_pin.sym} 420 370 0 0 {name=l_MSW1_d sig_type=std_logic lab=ibias_stack}
+C {lab_pin.sym} 380 400 0 0 {name=l_MSW1_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 420 430 0 0 {name=l_MSW1_s sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 420 400 0 0 {name=l_MSW1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSW4 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="isolates iref in pd, wide so m4 keeps its drain voltage"}
+C {lab_pin.sym} 620 370 0 0 {name=l_MSW4_d sig_type=std_logic lab=iref}
+C {lab_pin.sym} 580 400 0 0 {name=l_MSW4_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 620 430 0 0 {name=l_MSW4_s sig_type=std_logic lab=iref_sink}
+C {lab_pin.sym} 620 400 0 0 {name=l_MSW4_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MSW7 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="second off device over m7 in pd, wide so m7 keeps its drain voltage"}
+C {lab_pin.sym} 820 370 0 0 {name=l_MSW7_d sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 780 400 0 0 {name=l_MSW7_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 820 430 0 0 {name=l_MSW7_s sig_type=std_logic lab=pgate_sink}
+C {lab_pin.sym} 820 400 0 0 {name=l_MSW7_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MSW13 w=6u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="second off device over the follower in pd, long l"}
+C {lab_pin.sym} 1020 430 0 0 {name=l_MSW13_d sig_type=std_logic lab=follower_drain}
+C {lab_pin.sym} 980 400 0 0 {name=l_MSW13_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1020 370 0 0 {name=l_MSW13_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 400 0 0 {name=l_MSW13_b sig_type=std_logic lab=vdd}

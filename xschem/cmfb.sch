@@ -36,7 +36,7 @@ C {lab_pin.sym} 980 0 0 0 {name=l_M2_g sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1020 30 0 0 {name=l_M2_s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 0 0 0 {name=l_M2_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="error tail, 2x nbias"}
-C {lab_pin.sym} 1220 -30 0 0 {name=l_M3_d sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1220 -30 0 0 {name=l_M3_d sig_type=std_logic lab=tail_sw}
 C {lab_pin.sym} 1180 0 0 0 {name=l_M3_g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 30 0 0 {name=l_M3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l_M3_b sig_type=std_logic lab=vss}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 200 230 0 0 {name=l_C3_m sig_type=std_logic lab=cmc}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C4 model=cap_cmim w=15u l=15u m=1 spiceprefix=X comment="miller, splits cmc and output poles"}
 C {lab_pin.sym} 400 170 0 0 {name=l_C4_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 230 0 0 {name=l_C4_m sig_type=std_logic lab=cmc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="pd inverter, minimum"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M6 w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="pd inverter, off in pd, long l"}
 C {lab_pin.sym} 620 230 0 0 {name=l_M6_d sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 580 200 0 0 {name=l_M6_g sig_type=std_logic lab=pd}
 C {lab_pin.sym} 620 170 0 0 {name=l_M6_s sig_type=std_logic lab=vdd}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 420 430 0 0 {name=l_M9_d sig_type=std_logic lab=hold_stack}
 C {lab_pin.sym} 380 400 0 0 {name=l_M9_g sig_type=std_logic lab=hold_ramp}
 C {lab_pin.sym} 420 370 0 0 {name=l_M9_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 400 0 0 {name=l_M9_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M25 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="nor with pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M25 w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="nor with pd, off in pd, long l"}
 C {lab_pin.sym} 620 430 0 0 {name=l_M25_d sig_type=std_logic lab=hold}
 C {lab_pin.sym} 580 400 0 0 {name=l_M25_g sig_type=std_logic lab=pd}
 C {lab_pin.sym} 620 370 0 0 {name=l_M25_s sig_type=std_logic lab=hold_stack}
@@ -113,12 +113,12 @@ C {lab_pin.sym} 1420 370 0 0 {name=l_M12_d sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 1380 400 0 0 {name=l_M12_g sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1420 430 0 0 {name=l_M12_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l_M12_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="slow input, long against crowbar"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 w=1.1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="slow input, keeps the threshold against M14"}
 C {lab_pin.sym} 20 630 0 0 {name=l_M13_d sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 600 0 0 {name=l_M13_g sig_type=std_logic lab=sense_ramp}
 C {lab_pin.sym} 20 570 0 0 {name=l_M13_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l_M13_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M14 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="slow input, long against crowbar"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M14 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="off in pd, short l leaks least"}
 C {lab_pin.sym} 220 570 0 0 {name=l_M14_d sig_type=std_logic lab=sense}
 C {lab_pin.sym} 180 600 0 0 {name=l_M14_g sig_type=std_logic lab=sense_ramp}
 C {lab_pin.sym} 220 630 0 0 {name=l_M14_s sig_type=std_logic lab=vss}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l_M17_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 780 600 0 0 {name=l_M17_g sig_type=std_logic lab=hold}
 C {lab_pin.sym} 820 630 0 0 {name=l_M17_s sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 820 600 0 0 {name=l_M17_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=M18 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="diode switch, charges cmc fast"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=M18 w=8u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="diode switch, long l against pd leakage"}
 C {lab_pin.sym} 1020 630 0 0 {name=l_M18_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 980 600 0 0 {name=l_M18_g sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 1020 570 0 0 {name=l_M18_s sig_type=std_logic lab=cmc}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1220 570 0 0 {name=l_M19_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 600 0 0 {name=l_M19_g sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1220 630 0 0 {name=l_M19_s sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1220 600 0 0 {name=l_M19_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=M20 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="diode switch, charges cmc fast"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=M20 w=8u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="diode switch, long l against pd leakage"}
 C {lab_pin.sym} 1420 630 0 0 {name=l_M20_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1380 600 0 0 {name=l_M20_g sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 1420 570 0 0 {name=l_M20_s sig_type=std_logic lab=cmc}
@@ -201,3 +201,8 @@ C {lab_pin.sym} 620 1030 0 0 {name=l_M30_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l_M30_b sig_type=std_logic lab=vss}
 T {The sense short also closes while rst is high, so the sense capacitors lose the charge
 that a code step leaves on them. rst must only be high while the outputs are shorted.} 0 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M31 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="cuts the error tail in pd, short l leaks least"}
+C {lab_pin.sym} 1220 970 0 0 {name=l_M31_d sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1180 1000 0 0 {name=l_M31_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1220 1030 0 0 {name=l_M31_s sig_type=std_logic lab=tail_sw}
+C {lab_pin.sym} 1220 1000 0 0 {name=l_M31_b sig_type=std_logic lab=vss}

@@ -1,0 +1,62 @@
+faiquad bias_startup: vcm after a supply ramp and after the leaked power-down state
+.include $ROOT/benches/levels.spice
+.option method=gear reltol=1e-4
+
+* board: supply, bias source, driver and reference around vcm, output loads
+vvdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 10n {vdd*(1-ramp)} {10n+ramp_time} {vdd})
+iibias vdd ibias 10u
+ribias vdd ibias 10meg
+ecm cm 0 vcm 0 1
+rinp cm inp 1k
+rinn cm inn 1k
+vrefp refp_src cm 0.1
+vrefn refn_src cm -0.1
+rrefp refp_src refp 1k
+rrefn refn_src refn 1k
+cloadp outp 0 250f
+cloadn outn 0 250f
+
+* the whole analog core at code 72, so the bias sees every cmfb's vcm input, the dac and the
+* nine tails; the controller's levels follow the supply
+xcore inp inn outp outn vcm ibias refp refn code0 code1 code2 code3 code4 code5 code6 code7
++ rst_int chop strobe pd cmp vdd 0 faiquad_core
+ecode3 code3 0 vdd 0 1
+ecode6 code6 0 vdd 0 1
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode4 code4 0 0
+vcode5 code5 0 0
+vcode7 code7 0 0
+vrstint rst_int 0 0
+vchop chop 0 0
+vstrobe strobe 0 0
+
+* ramp = 1: supply from 0 with pd low; ramp = 0: pd high from the leaked operating point,
+* falling at 200 ns
+vpd pd 0 dc 0 pwl(0 {vdd*(1-ramp)} 200n {vdd*(1-ramp)} 200.1n 0)
+.param ramp=1 ramp_time=1u
+
+* intended state of the vcm replica, for the reference operating point; the hold latch is
+* set as a powered chip holds it
+.nodeset v(vcm)=0.71 v(xcore.xbias.source)=0.18 v(xcore.xbias.kgate)=0.5 v(xcore.xbias.pgate)={vdd-0.64}
+.nodeset v(xcore.xtuner.xcomparator.hold_p)=0 v(xcore.xtuner.xcomparator.hold_n)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vcm) v(xcore.ntail) v(xcore.iref) v(vdd) v(pd)
+op
+let vcm_reference = v(vcm)
+let ntail_reference = v(xcore.ntail)
+wrdata bias_startup_op.dat vcm_reference ntail_reference
+alterparam ramp = 1
+reset
+tran 0.5n 3u
+wrdata bias_startup_ramp.dat v(vcm) v(xcore.ntail) v(xcore.iref) v(vdd)
+alterparam ramp = 0
+reset
+tran 0.5n 1.2u
+wrdata bias_startup_wake.dat v(vcm) v(xcore.ntail) v(xcore.iref) v(pd)
+.endc
+.end
