@@ -23,31 +23,34 @@ through power-down, so the filter wakes without recalibrating.
 Figures from `signoff run signoff/faiquad.toml` on these sources, every one from the schematic
 (no layout is drawn yet). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast
 (ff, 1.32 V, 85 C, bcs passives). The tuning rows also run at the other end of the temperature
-range, given as -40 C / 85 C.
+range, given as -40 C / 85 C, and so does bias_startup. The analog power-down current by
+branch is listed in doc/design_notes.rst (`make leakage`).
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.1 dB | 23.6 dB | 28.3 dB | schematic | met |
-| cutoff_calibrated | 9.5 to 10.5 MHz | 10.05 MHz (code 67) | 9.68 MHz (code 118) | 9.67 MHz (code 36) | schematic | met |
-| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.70 to 10.19 MHz | | | schematic | met |
-| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.16 MHz | 9.25 MHz | 10.99 MHz | schematic | reported |
-| tuning_range_low, code 0 | at most 9.5 MHz | 7.61 / 5.77 MHz | 6.22 / 4.75 MHz | 9.37 / 7.01 MHz | schematic | met |
-| tuning_range_high, code 255 | at least 10.5 MHz | 12.72 / 9.19 MHz | 9.27 / 8.44 MHz | 16.78 / 11.87 MHz | schematic | missed, pending |
-| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.992 / 0.979 | 0.981 / 0.976 | 1.004 / 0.985 | schematic | missed, pending |
+| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.1 dB | 23.6 dB | 28.4 dB | schematic | met |
+| cutoff_calibrated | 9.5 to 10.5 MHz | 10.05 MHz | 9.69 MHz | 9.64 MHz | schematic | met |
+| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.79 to 10.38 MHz | | | schematic | met |
+| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.14 MHz | 9.24 MHz | 10.96 MHz | schematic | reported |
+| tuning_range_low, code 0 | at most 9.5 MHz | 7.57 / 5.75 MHz | 6.19 / 4.73 MHz | 9.31 / 6.98 MHz | schematic | met |
+| tuning_range_high, code 255 | at least 10.5 MHz | 12.76 / 9.19 MHz | 9.30 / 8.41 MHz | 16.79 / 11.91 MHz | schematic | missed, pending |
+| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.993 / 0.980 | 0.982 / 0.978 | 1.005 / 0.986 | schematic | missed, pending |
 | ota_gain, at the code of 10 MHz | at least 34 dB | 22.0 dB / none | none / none | 22.8 / 20.3 dB | schematic | missed, pending |
-| response_error_db, calibrated response shape | at most 0.5 dB | 0.65 dB | 1.21 dB | 0.38 dB | schematic | missed, pending |
+| response_error_db, calibrated response shape | at most 0.5 dB | 0.64 dB | 1.19 dB | 0.37 dB | schematic | missed, pending |
 | calibration_time | at most 2 us | 1.51 us | 1.51 us | 1.51 us | schematic | met |
-| wake_time, after 100 us of power-down | at most 300 ns | 167 ns | 198 ns | 252 ns | schematic | met |
-| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -57.5 dBc | -59.5 dBc | -57.0 dBc | schematic | met |
+| wake_time, after 100 us of power-down | at most 300 ns | 207 ns | 248 ns | 173 ns | schematic | met |
+| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -57.5 dBc | -59.7 dBc | -56.9 dBc | schematic | met |
 | hd3_typical (stretch) | at most -60 dBc | -57.5 dBc | | | schematic | missed |
 | noise, 100 kHz to 10 MHz | at most 300 uVrms | 263 uVrms | 235 uVrms | 286 uVrms | schematic | met |
-| supply_current | at most 3 mA | 2.35 mA | | | schematic | met |
-| powerdown_current | at most 1 uA | | | 2.72 uA | schematic | missed, pending |
-| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 77.5 deg | 75.7 deg | 79.3 deg | schematic | met |
+| supply_current | at most 3 mA | 2.37 mA | | | schematic | met |
+| powerdown_current | at most 1 uA | | | 2.37 uA | schematic | missed, pending |
+| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 77.3 deg | 75.5 deg | 79.2 deg |
+| bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.0002 / 0.0002 mV | 0.0010 / 0.0005 mV | 0.00005 / 0.00003 mV | schematic | met |
+| vcm_stability | at least 45 deg | | | | | not built, pending | schematic | met |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | not built, pending |
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
-gain row has no figure there. The calibrated cutoff sits 0.5 % high at tt and 3.2 % and 3.3 % low
+gain row has no figure there. The calibrated cutoff sits 0.5 % high at tt and 3.1 % and 3.6 % low
 at slow and fast, which is the systematic error of the calibration at each corner. The drawn OTA
 and CMFB (signoff/ota_cmfb.toml) are not drawn yet, and that configuration stays open.
 
