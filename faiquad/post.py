@@ -169,17 +169,10 @@ def stability_figures(directory):
 
 def operating_point(path):
     """Values of an operating point that wrdata wrote as one row under its names."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError("cannot read %s: %s" % (path, error)) from error
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+    data = read_wrdata(path, min_rows=1)
+    if any(len(values) != 1 for values in data.values()):
         raise MeasureError("%s is not one row of values" % path)
-    try:
-        return {name: float(value) for name, value in zip(lines[0], lines[1])}
-    except ValueError as error:
-        raise MeasureError("%s is not numeric" % path) from error
+    return {name: float(values[0]) for name, values in data.items()}
 
 
 def bias_startup_figures(directory, release_at=200e-9):

@@ -3,14 +3,14 @@ import numpy as np
 from faiquad.measure import MeasureError
 
 
-def read_wrdata(path):
+def read_wrdata(path, min_rows=2):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError("cannot read %s: %s" % (path, error)) from error
-    if len(lines) < 3:
+    if len(lines) < 1 + min_rows:
         raise MeasureError("%s has no data" % path)
     names = lines[0]
     rows = []
