@@ -16,6 +16,7 @@ all: netlist ctrl
 include mk/ctrl.mk
 include mk/crossings.mk
 include mk/leakage.mk
+include mk/records.mk
 
 test: netlist ctrl ctrl-gates
 	python3 -m pytest -q tests

@@ -192,6 +192,16 @@ Second state of the vcm replica
    against an operating point placed by nodesets, because a fully powered start would take
    its reference from whichever state it lands in.
 
+Ringing of vcm under a load step
+   The follower M13 over the tail replica M14 and the diode M15 give vcm a complex pole pair,
+   with no node where a loop can be broken. The bias_startup testbench therefore steps the load
+   on vcm by 0.5 uA at codes 0 and 255 with the whole core attached, and reads the phase margin
+   of the second-order loop with the same overshoot. The overshoot was 8.9 to 11.8 % at code 0
+   and 0.1 to 4.7 % at code 255, so the margin read 56.6 to 59.8 degrees at tt, slow and fast,
+   at -40 C and 85 C (schematic). The step moved vcm by 21 mV at code 0, tt and -40 C, where vcm
+   has an output resistance of about 42 kohm, so a load on vcm must stay well under its 1 uA
+   budget or be buffered.
+
 Wake from the fully leaked state
    After a power-down long enough for every held line to reach its leakage balance, the
    bias_startup testbench (pd high from the operating point, code 72) measured vcm and ntail

@@ -177,7 +177,7 @@ ibias clamp were reviewed by one reviewer who had only the specification, the pl
 schematics and netlists of those four blocks. The reviewer simulated each block alone at the
 corners in small decks of its own (no mismatch, no OTA, replica or controller), and estimated the
 ntail load at 3 pF for nine OTAs' tails. No fix below is built yet, and each stands in
-``signoff/pending``.
+``signoff/pending`` unless its row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +194,12 @@ ntail load at 3 pF for nine OTAs' tails. No fix below is built yet, and each sta
        power-down figure read from the vdd source alone is off by the bias current, and the pin
        sits 15 to 23 mV above vdd.
      - blocks powerdown_current
-     - In power-down, sink ibias into a dummy NMOS diode to vss through a switch, and read the
-       power-down current at vss or as vdd plus ibias.
-     - Pending with powerdown_current.
+     - Reading fixed, dummy diode not built. The powerdown testbench reports the current drawn
+       from the supply and from the ibias source together, so the returned current cancels. A
+       dummy diode to vss would sink the 10 uA of the source in power-down, against a 1 uA budget.
+       The clamp is kept, and the README asks for a source that is off in power-down or whose
+       output can rise to vdd plus 25 mV.
+     - powerdown testbench (ipd_ua is the sum of both supplies).
    * - U2
      - bias: the ibias pin starts at vdd at wake and drains through the ibias switch. At ss,
        1.08 V, -40 C, code 0 and 3 pF on ntail, ntail reaches 0.2 % 408 ns after pd falls with

@@ -214,3 +214,39 @@ def value_at_crossing(levels, values, target):
     index = above[0]
     share = (target - levels[index - 1]) / (levels[index] - levels[index - 1])
     return float(values[index - 1] + share * (values[index] - values[index - 1]))
+
+
+def step_overshoot(time, value, start, settle_share=0.1, flat=0.02):
+    """Overshoot of a step response beyond its final value, as a share of the step.
+
+    The value before start and over the last settle_share of the record must each stay within
+    flat of the step, or the record does not hold a settled step.
+    """
+    time, value = _finite_columns(time, value)
+    if not time[0] < start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    before = value[(time < start) & (time >= start - settle_share * (time[-1] - start))]
+    tail = value[time >= time[-1] - settle_share * (time[-1] - start)]
+    if len(before) < 2 or len(tail) < 2:
+        raise MeasureError("too few points before the step or at its end")
+    initial, final = float(np.mean(before)), float(np.mean(tail))
+    step = final - initial
+    if step == 0:
+        raise MeasureError("no step")
+    for part, name in ((before, "before the step"), (tail, "at the end of the record")):
+        if np.ptp(part) > flat * abs(step):
+            raise MeasureError("not settled %s" % name)
+    response = (value[time >= start] - initial) / step
+    return max(0.0, float(np.max(response)) - 1.0)
+
+
+def second_order_phase_margin_deg(overshoot, smallest=1e-3):
+    """Phase margin of the unity-feedback second-order loop with this step overshoot.
+
+    An overshoot below smallest reads as smallest, so that figure is then a lower bound.
+    """
+    if not 0 <= overshoot < 1:
+        raise MeasureError("overshoot %.4g is outside 0 to 1" % overshoot)
+    logarithm = math.log(max(overshoot, smallest))
+    zeta = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))

@@ -175,7 +175,7 @@ def operating_point(path):
     return {name: float(values[0]) for name, values in data.items()}
 
 
-def bias_startup_figures(directory, release_at=200e-9):
+def bias_startup_figures(directory, release_at=200e-9, step_at=300e-9):
     """vcm after a supply ramp and after power-down, against the operating point at the nodesets."""
     reference = operating_point(os.path.join(directory, "bias_startup_op.dat"))
     vcm_reference = float(column(reference, "vcm_reference"))
@@ -202,6 +202,15 @@ def bias_startup_figures(directory, release_at=200e-9):
             figures["wake_%s_ns" % name] = settle * 1e9
         except MeasureError as error:
             print("bias_startup: wake of %s: %s" % (name, error), file=sys.stderr)
+
+    # vcm load step at both ends of the code range
+    margins = {}
+    for code in (0, 255):
+        step = read_wrdata(os.path.join(directory, "bias_startup_step_%d.dat" % code))
+        overshoot = measure.step_overshoot(column(step, "time"), column(step, "v(vcm)"), step_at)
+        figures["vcm_overshoot_pct_code%d" % code] = overshoot * 100
+        margins[code] = measure.second_order_phase_margin_deg(overshoot)
+    figures["vcm_phase_margin_deg"] = measure.worst(margins, larger_is_worse=False)[1]
     return figures
 
 

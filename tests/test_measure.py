@@ -254,3 +254,50 @@ def test_value_without_crossing_fails():
         measure.value_at_crossing([11e6, 12e6], [30, 31], 10e6)
     with pytest.raises(MeasureError):
         measure.value_at_crossing([8e6, 9e6], [30, 31], 10e6)
+
+
+# step response and its phase margin
+
+def second_order_step(time, start, zeta, omega):
+    t = np.clip(time - start, 0, None)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    angle = math.acos(zeta)
+    return 1 - np.exp(-zeta * omega * t) * np.sin(damped * t + angle) / math.sqrt(1 - zeta ** 2)
+
+
+def test_overshoot_of_a_known_second_order_step():
+    time = np.linspace(0, 2e-6, 20001)
+    zeta = 0.42
+    value = 0.7 + 0.01 * second_order_step(time, 0.5e-6, zeta, 2 * math.pi * 20e6)
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert measure.step_overshoot(time, value, 0.5e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_falling_step_reads_the_same_overshoot():
+    time = np.linspace(0, 2e-6, 20001)
+    rising = 0.01 * second_order_step(time, 0.5e-6, 0.3, 2 * math.pi * 20e6)
+    assert measure.step_overshoot(time, 0.7 - rising, 0.5e-6) == pytest.approx(
+        measure.step_overshoot(time, 0.7 + rising, 0.5e-6))
+
+
+@pytest.mark.parametrize("zeta, margin", [(0.42, 45.0), (0.6, 59.2), (0.3, 33.3)])
+def test_phase_margin_from_overshoot(zeta, margin):
+    overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert measure.second_order_phase_margin_deg(overshoot) == pytest.approx(margin, abs=0.3)
+
+
+def test_no_overshoot_reads_as_a_bound():
+    assert measure.second_order_phase_margin_deg(0.0) == pytest.approx(
+        measure.second_order_phase_margin_deg(1e-3))
+
+
+def test_unsettled_step_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    value = np.where(time > 0.5e-6, 1.0 + 0.2 * np.sin(2 * math.pi * 5e6 * time), 0.0)
+    with pytest.raises(MeasureError):
+        measure.step_overshoot(time, value, 0.5e-6)
+
+
+def test_garbled_step_record_fails():
+    with pytest.raises(MeasureError):
+        measure.step_overshoot([0, 1, float("nan")], [0, 1, 1], 0.5)

@@ -1,0 +1,31 @@
+RECORDS := benches/records/records.toml
+RECORD_JOBS ?= 4
+
+.PHONY: records record-calibrated-mismatch record-code-extremes record-hd3-slow-hot record-no-ibias
+
+records: record-calibrated-mismatch record-code-extremes record-hd3-slow-hot record-no-ibias record-crossings
+
+# calibrated cutoff over the ten mismatch samples at slow and at fast
+record-calibrated-mismatch: netlist ctrl
+	@mkdir -p build/records
+	signoff sim signoff/faiquad.toml calibrated --corner slow,fast --samples 10 -j $(RECORD_JOBS) \
+	  --out build/records/calibrated_mismatch 2>&1 | tee build/records/calibrated_mismatch.txt
+
+# the codes near the ends of the range, without mismatch
+record-code-extremes: netlist ctrl
+	@mkdir -p build/records
+	signoff sim signoff/faiquad.toml calibrated --corner slow --at temp=85 --samples 0 \
+	  --out build/records/code_extremes_slow 2>&1 | tee build/records/code_extremes_slow.txt
+	signoff sim signoff/faiquad.toml calibrated --corner fast --at temp=-40 --samples 0 \
+	  --out build/records/code_extremes_fast 2>&1 | tee build/records/code_extremes_fast.txt
+
+record-hd3-slow-hot: netlist ctrl
+	@mkdir -p build/records
+	signoff sim signoff/faiquad.toml hd3 --corner slow --at temp=85 \
+	  --out build/records/hd3_slow_hot 2>&1 | tee build/records/hd3_slow_hot.txt
+
+# cal_err must rise when the search runs without its bias current
+record-no-ibias: netlist ctrl
+	@mkdir -p build/records
+	signoff sim $(RECORDS) no_ibias --corner tt \
+	  --out build/records/no_ibias 2>&1 | tee build/records/no_ibias.txt

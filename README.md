@@ -65,6 +65,9 @@ make          # netlists, the co-simulated controller, and the function testbenc
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
+The ibias source must be off in power-down or able to follow the pin to 25 mV above vdd, because
+in power-down the chip returns that current to vdd through a clamp instead of sinking it.
+
 `make record-crossings` runs the tuning, stability and calibrated testbenches at the crossings of
 the specification's ranges (ss at -40 C and 1.08 V, ff at 85 C and 1.08 V, ss with bcs passives,
 ff with wcs passives) as a record outside CI. It has not been run on these sources.
