@@ -20,6 +20,19 @@ def write_startup(directory, ramp_final, wake_final):
     wake = [[t, wake_final * (1 - np.exp(-max(t - 200e-9, 0) / 20e-9)), 0.40 * (1 - np.exp(-max(t - 200e-9, 0) / 20e-9))]
             for t in time]
     write_columns(directory / "bias_startup_wake.dat", ["time", "v(vcm)", "v(xcore.ntail)"], wake)
+    write_step(directory, 0, 0.0)
+    write_step(directory, 255, 0.0)
+
+
+def write_step(directory, code, overshoot):
+    # a load step at 300 ns that pulls vcm down by 20 mV, with a given overshoot
+    time = np.linspace(0, 1.3e-6, 1301)
+    rows = []
+    for t in time:
+        settled = t - 300e-9
+        drop = 0.0 if settled < 0 else 0.02 * (1 - np.exp(-settled / 5e-9) + overshoot * np.exp(-settled / 40e-9) * np.sin(settled / 10e-9))
+        rows.append([t, 0.70 - drop])
+    write_columns(directory / ("bias_startup_step_%d.dat" % code), ["time", "v(vcm)"], rows)
 
 
 # bias start-up
@@ -52,5 +65,21 @@ def test_startup_at_the_reference_reads_small(tmp_path):
 def test_startup_without_wake_record_fails(tmp_path):
     write_startup(tmp_path, 0.72, 0.72)
     (tmp_path / "bias_startup_wake.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.bias_startup_figures(str(tmp_path))
+
+
+def test_vcm_margin_takes_the_code_that_rings_most(tmp_path):
+    write_startup(tmp_path, 0.72, 0.72)
+    write_step(tmp_path, 255, 0.3)
+    figures = post.bias_startup_figures(str(tmp_path))
+    assert figures["vcm_overshoot_pct_code0"] < 0.1
+    assert figures["vcm_overshoot_pct_code255"] > 5
+    assert figures["vcm_phase_margin_deg"] < 65
+
+
+def test_vcm_margin_without_step_record_fails(tmp_path):
+    write_startup(tmp_path, 0.72, 0.72)
+    (tmp_path / "bias_startup_step_255.dat").unlink()
     with pytest.raises(MeasureError):
         post.bias_startup_figures(str(tmp_path))
