@@ -213,8 +213,12 @@ ntail load at 3 pF for nine OTAs' tails. No fix below is built yet, and each sta
        0.088 V of 0.592 V, so the error amplifier drives cmc to vdd until vcm arrives at 80 to
        105 ns.
      - degrades wake_time
-     - Start both windows from a bias-ready signal, or lengthen them and recheck the wake.
-     - Pending. wake_time passes at every corner in the startup testbench.
+     - Checked, not changed. With the hold window's delay resistor R3 lengthened from 148 to
+       250 um, wake_time at slow read 247.0 ns against 248 ns as drawn (startup testbench,
+       schematic). In that run the filter's common mode sits near 0.59 V until vcm arrives about
+       120 ns after pd falls, and the differential output then settles with the filter's own step
+       response, so the window's end does not set the wake.
+     - wake_time at every corner (startup testbench).
    * - U4
      - comparator: the latch delay depends on the previous strobe (15 to 21 ns with 50 ns low
        between strobes, 22 to 36 ns for the first), which moves the threshold by up to 0.34 mV,
