@@ -26,7 +26,21 @@ Starved loads at code 255
 Headroom at slow and hot
    At ss, 1.08 V, 85 C and code 150 the stack needs 1.30 V (tail 0.30 V, main pair Vgs 0.60 V,
    signal 0.125 V, load 0.27 V). The main pair must stay in strong inversion for the cancellation
-   to hold over the code range, which is the main cost.
+   to hold over the code range, which is the main cost. At code 255 an operating-point deck of one
+   OTA on its CMFB, with the inputs at vcm - 25 mV ± 0.1 V and the outputs at vcm + 25 mV ∓ 0.1 V,
+   gave the budget below (schematic). The stack is 0.18 V (-40 C) and 0.32 V (85 C) short of
+   50 mV margins on tails and loads.
+
+   ==================  ========  ========
+   ss, 1.08 V, 255     -40 C     85 C
+   ==================  ========  ========
+   vcm                 0.83 V    0.87 V
+   tail Vdsat          0.15 V    0.21 V
+   main pair Vgs       0.63 V    0.69 V
+   load Vdsat          0.19 V    0.25 V
+   tail Vds - Vdsat    -0.03 V   -0.10 V
+   load Vds - Vdsat    -0.05 V   -0.12 V
+   ==================  ========  ========
 
 Redesign for gain and headroom, not adopted
    A redesign was simulated in full and then set aside, and the OTA above is the one in use. It had
@@ -53,10 +67,31 @@ Redesign for gain and headroom, not adopted
    vcm), so cutoff_calibrated read 12.2 MHz there. The vcm replica also sat about 0.1 V below the
    level that the headroom budget assumed. The OTA gain at the 10 MHz code was 27.0 to 31.0 dB.
 
+Wide main pair with short loads, not adopted
+   A fourth attempt kept the tails (eight and one DAC units) and the main pair's current, and won
+   headroom from width: main pair 48u/1u with 10 squares, auxiliary pair 29u/1u with 40 squares,
+   loads 288u/0.3u (W/L 960 with less gate area on cmc than 120u/1u), a vcm replica with its input
+   device at the new density and a follower that lifts the tail replica's drain with the tail's
+   Vdsat, and the filter capacitors scaled by 1.15. In the one-OTA deck at ss, 1.08 V and code 255,
+   tails and loads stood 0.09 and 0.07 V beyond saturation at the signal peaks at -40 C, and 0.08
+   and 0.00 V at 85 C. The single-OTA third harmonic from the held-output transfer curve was -62 dBc
+   at tt and code 72, against -65 dBc for the OTA in use.
+
+   The tuning testbench still failed. At slow and 85 C the cutoff went from 5.27 MHz at code 0 to
+   6.88 MHz at code 96 and stayed there (step ratio 0.992), and at fast and -40 C it peaked at
+   12.29 MHz at code 96 and fell to 12.02 MHz (0.994), with code 0 at 9.95 MHz. The OTA gain fell
+   from 20 to 22 dB at code 0 to 9.5 and 12.6 dB at code 255, also where the loads had 0.3 V of
+   margin. The output conductance grows with the current (main pair gds 137 uS at 279 uA, an
+   Early voltage of about 2 V, lower still at the wider pair's lower Vov, and loads of 98 uS at
+   L = 0.3 um or 58 uS at 0.5 um), while Gm grows only as about I^0.3. The OTA in use loses 5 dB
+   over the code range at fast and -40 C and 11 dB at slow and 85 C. Headroom alone therefore
+   cannot keep the cutoff rising to code 255, and a conductance that tracks the code (the
+   cross-coupled pair, made linear) or a cascode is needed.
+
 DC gain
    An sg13_lv NMOS has an Early voltage of only 1 to 4 V even at L = 8 um, against 10 to 40 V for
-   an sg13_lv PMOS, so the input pairs set the output conductance. Three ways to 34 dB were
-   simulated in a deck of one OTA at code 72:
+   an sg13_lv PMOS, so the input pairs set the output conductance. Four ways to 34 dB were
+   simulated, the first three in a deck of one OTA at code 72:
 
    #. Longer and wider devices alone (the redesign above without its cross-coupled pair): 24 to
       25 dB at every corner.
@@ -67,6 +102,9 @@ DC gain
    #. An NMOS cross-coupled pair on the outputs, in weak inversion, with its tail from ntail. It
       cancelled 0.55 of the output conductance at ff and -40 C and 0.40 at ss and 85 C, and the
       gain reached 27 to 31 dB, but it ruined HD3 (above).
+   #. The wide main pair with short loads (above): 22.3 dB at the 10 MHz code at fast and -40 C,
+      the only run that crossed 10 MHz, limited by the output conductance of the main pair and of
+      the 0.3 um loads, both proportional to the current.
 
    The first cut keeps 12 to 23 dB, and ota_gain stays in the pending list.
 
@@ -153,6 +191,14 @@ ibias switch starved at slow
    1.6 V, part of the reference current went into the clamp's junction, and the calibration
    ended at code 219 instead of 117. Both are now 8 um wide, and the pin sits at 0.56 V there
    (0.75 V with the single 4 um switch before).
+
+vcm replica does not follow the tail's Vdsat
+   From code 0 to 255 at ss, 1.08 V and 85 C the tail replica's drain (node source) rose only from
+   0.167 to 0.184 V while its Vdsat rose from 0.138 to 0.208 V, so the tails lose their margin
+   at the top codes. With M12 at 0.8u/1u and M13 at 8u/1u, the drain stood 0.09 to 0.19 V above
+   Vdsat at every code, corner and temperature end in a deck of bias and DAC alone. This raises
+   vcm by about 0.1 V at the top codes, which the loads of the OTA in use cannot take, so it was
+   tried only with the wide main pair (OTA notes) and is not in the design.
 
 Power-down current by branch
    The branches below were measured with pd high from the leaked operating point, each block

@@ -12,12 +12,17 @@ tails are 8 and 1 units, so I_aux/I_main = 1/8 = (Vdsat_aux/Vdsat_main)^3 in squ
 and Gm_aux is near a quarter of Gm_main. both pairs carry about the same gm*R (R2 = 4 x R1),
 so the null holds while ntail scales both tails. w of M5 and M6 is trimmed in simulation
 for the null between code 72 and 150.} -300 -700 0 0 0.3 0.3 {}
-T {headroom at slow, 1.08 V, 85 C, code 150 (dc op)
-tail: vdsat 0.18 + margin 0.05 + source swing 0.04 + common mode 0.025 = 0.30 V
-main vgs 0.60 V
-output: peak 0.10 + common mode 0.025 = 0.125 V
-load: vdsat 0.22 + margin 0.05 = 0.27 V
-sum 1.30 V against 1.08 V, so the stack does not fit at the top codes of this corner.} -300 -1050 0 0 0.3 0.3 {}
+T {headroom at slow, 1.08 V, code 255 (one ota on its cmfb, dc op at the signal peaks:
+inputs vcm - 25 mV +- 0.1 V, outputs vcm + 25 mV +- 0.1 V)
+                       -40 C    85 C
+vcm from the replica   0.83     0.87
+tail vdsat             0.15     0.21
+main vgs               0.63     0.69
+load vdsat             0.19     0.25
+tail vds - vdsat      -0.03    -0.10
+load vds - vdsat      -0.05    -0.12
+the stack is 0.18 V (-40 C) and 0.32 V (85 C) short of 50 mV margins on both,
+so tails and loads leave saturation at the top codes of this corner.} -300 -1050 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
