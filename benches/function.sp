@@ -16,6 +16,9 @@ vrstn rst_n_src 0 pwl(0 0 100n 0 100.1n {vdd})
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 vpd pd_src 0 0
 
+* a powered-up comparator holds one state, and a balanced hold latch draws current
+.ic v(xdut.xcore.xtuner.xcomparator.hold_p)=0 v(xdut.xcore.xtuner.xcomparator.hold_n)={vdd}
+
 .tran 0.2n 3.1u
 .control
 save v(outp) v(outn) v(sigp) v(sign) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)

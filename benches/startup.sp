@@ -16,6 +16,9 @@ vrstn rst_n_src 0 pwl(0 0 100n 0 100.1n {vdd})
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 vpd pd_src 0 pwl(0 0 2.5u 0 2.5001u {vdd} 102.5u {vdd} 102.5001u 0)
 
+* a powered-up comparator holds one state, and a balanced hold latch draws current
+.ic v(xdut.xcore.xtuner.xcomparator.hold_p)=0 v(xdut.xcore.xtuner.xcomparator.hold_n)={vdd}
+
 .tran 0.2n 104u 0 20n
 .control
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd) i(vvdd)

@@ -375,6 +375,21 @@ Wide single-finger reset switch
    charge through the reset. Split into fingers of 6 um it worked. Wide switches are drawn with
    fingers.
 
+Nulling input, not adopted
+   A nulling pair was simulated on the replica OTA's outputs, not built into the replica: an NMOS
+   pair of 40u/2u with a 22 uA tail from nbias, its gates tied to the outputs through switches
+   during reset and held on 0.5 pF, with the OTA's inputs on the divider midpoint and C_rep
+   switched out and shorted. In a testbench of the analog core at tt and code 67 with 20 mV
+   planted at the replica OTA's input, 150 mV at the outputs fell to 20 mV, a loop gain of about
+   6.5 against 110. The OTA's own gain of about 7.5 at that code sets it. The CMFB's sense short,
+   which rst_int closes during reset, also cut that gain to 2.5 and the null with it. With the
+   falling-edge chop kept as well, the held replica value moved by +1.45 % at 45 % duty and by
+   -0.61 % at 55 % for the planted offset, against 0.3 %. A loop gain of 110 settled within one
+   reset cycle needs a loop bandwidth of 110 times the pole of the OTA output, which is 0.3 pF a
+   side, or several pF of compensation there with a gain stage ahead of the hold capacitor whose
+   own pole lies above that bandwidth. This is not built, and the replica still chops at the
+   falling clock edge.
+
 Comparator
 ----------
 
@@ -401,6 +416,13 @@ Preamplifier lag
    output, so inside the tuner cmp rose only above about 14 mV. The latch clock is now strobe ANDed
    with a copy delayed by an rppd and cap_cmim, 22 to 36 ns over the corners, so the preamplifier
    settles on the held value first. A 0.3 mV input is then resolved after a 60 mV ramp.
+
+Latch delay set by the previous strobe
+   The delay node was recharged only through the 80 kohm delay resistor, so 50 ns after a strobe
+   it had not returned to vdd. In the review's comparator testbench the next latch clock came 15
+   to 21 ns after strobe instead of 22 to 36 ns, and the threshold moved by up to 0.34 mV between the first trial and the later
+   ones. A PMOS (MRAMP) now returns the node to vdd while strobe is low, and in a comparator
+   testbench the latch clock rose 27.4 ns (tt) and 35.7 ns (slow) after every strobe.
 
 Hold latch at its metastable point
    The DC operating point leaves the hold latch balanced, and at fast it then draws about 0.2 mA

@@ -224,8 +224,10 @@ ntail load at 3 pF for nine OTAs' tails. No fix below is built yet, and each sta
        between strobes, 22 to 36 ns for the first), which moves the threshold by up to 0.34 mV,
        0.43 % of the 80 mV trip level.
      - degrades cutoff_calibrated
-     - Reset the delay node to vdd while strobe is low.
-     - Pending.
+     - The delay node is returned to vdd by a PMOS (MRAMP) while strobe is low.
+     - A comparator testbench with strobes 50 ns apart, outside the project's testbenches:
+       the latch clock rose 27.4 ns after every strobe at tt and 35.7 ns at slow, the first one
+       included (schematic).
    * - U5
      - comparator: a strobe of 22.5 to 25 ns (one clock phase) never fires the latch, and the
        output keeps the previous decision.

@@ -663,5 +663,17 @@ value=3f
 comment="wire load estimate"}
 C {lab_pin.sym} 1560 1370 0 0 {name=l_CWCLOCK_p lab=clock}
 C {lab_pin.sym} 1560 1430 2 0 {name=l_CWCLOCK_m lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MRAMP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+comment="resets ramp within one strobe low phase"}
+C {lab_pin.sym} 2220 1170 2 0 {name=l_MRAMP_t lab=vdd}
+C {lab_pin.sym} 2180 1200 0 0 {name=l_MRAMP_g lab=strobe}
+C {lab_pin.sym} 2220 1230 2 0 {name=l_MRAMP_b lab=ramp}
+C {lab_pin.sym} 2220 1200 2 0 {name=l_MRAMP_w lab=vdd}
 T {the latch clock rises about 27 ns after strobe, so the preamplifier has settled on the held input.
-it falls with strobe.} 0 1080 0 0 0.3 0.3 {}
+it falls with strobe, and mramp returns the ramp to vdd while strobe is low.} 0 1080 0 0 0.3 0.3 {}
