@@ -3,10 +3,12 @@
 
 vvdd vdd 0 {vdd}
 
-* 10 uA sunk by ibias, from its own supply so that i(vvdd) is the chip's alone
+* 10 uA sunk by ibias, from its own supply so that i(vvdd) is the chip's alone, with 1 pF of
+* routing and source capacitance on the pin
 vbiassupply biassupply 0 {vdd}
 iibias biassupply ibias 10u
 ribias biassupply ibias 10meg
+cibias ibias 0 1p
 
 * reference: 0.2 V differential around vcm, 1 kohm a side
 ecmref cmref 0 vcm 0 1
