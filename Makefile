@@ -3,12 +3,16 @@ override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
 CELLS := ota cmfb bias dac comparator replica
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := build/layout/ota.gds build/layout/cmfb.gds
+JOINED := build/joined/ota.spice build/joined/cmfb.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test plots clean
+.PHONY: all netlist layout test plots clean
 
 all: netlist ctrl
 	signoff sim signoff/faiquad.toml function --corner tt
@@ -18,7 +22,7 @@ include mk/crossings.mk
 include mk/leakage.mk
 include mk/records.mk
 
-test: netlist ctrl ctrl-gates
+test: netlist layout ctrl ctrl-gates
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -35,6 +39,23 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@
+
+layout: $(JOINED)
+
+# one magic run draws both cells; stale files go first, so a failed run leaves none
+$(LAYOUTS) &: layout/ota_cmfb.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_cmfb.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/ota.gds && test -s build/layout/cmfb.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $(LAYOUTS)
+
+# signoff's own extraction, with the resistor bodies joined to their terminals for simulation
+$(JOINED) &: $(LAYOUTS) $(NETLISTS) layout/join_bodies.py
+	@mkdir -p build/joined
+	signoff extract signoff/ota_cmfb.toml ota cmfb
+	python3 layout/join_bodies.py build/extracted/ota.spice build/joined/ota.spice
+	python3 layout/join_bodies.py build/extracted/cmfb.spice build/joined/cmfb.spice
 
 clean:
 	rm -rf build

@@ -444,3 +444,112 @@ Outputs unknown under reset from time zero
    In Icarus, with rst_n low from time zero and no clock edge yet, the asynchronous clears see no
    event and the outputs stay unknown until the first edge. Testbenches start the clock before
    rst_n is released.
+
+Layout
+------
+
+The OTA and the CMFB are drawn by layout/ota_cmfb.tcl (``make layout``) as two leaf cells, built
+from the kit's Magic device generators and placed in rows. Every device size, finger count and
+unit count is an entry of the device table at the top of the script, and the rows below it name
+the units in the order they are placed, so a resized device is redrawn by editing its entry. Each
+row of NMOS devices or resistors sits in its own substrate ring on vss and each PMOS row in an
+n-well ring on vdd. Source, drain, gate and resistor terminals rise on Metal2 stubs to Metal3 tracks
+between the rows, and every net that leaves its channel, and every port, has a Metal4 column on
+the left side of the cell, labelled at its top. Magic's GDS is then given the EXTBlock (111/0)
+and nSD (7/0) layers of the resistors by layout/resistor_layers.py. doc/layout.png (made by
+doc/layout.py) shows both cells.
+
+========  ===================  =========  ==============================================
+cell      size (um)            area       rows, bottom to top
+========  ===================  =========  ==============================================
+ota       55.55 x 78.04        4335 um2   tails, rppd, input pairs, PMOS loads
+cmfb      121.90 x 208.04      25360 um2  cap_cmim, resistors, NMOS, PMOS
+========  ===================  =========  ==============================================
+
+Matching is by unit placement in one dimension:
+
+- The main pair M1 and M2 and the auxiliary pair M5 and M6 share one row in the order
+  M5 M1 M2 M6 M6 M2 M1 M5, so both pairs are common-centroid about the row's middle.
+- The tails are placed M3 M4 M7 M8 M8 M7 M4 M3, and the loads M9 M10 M10 M9.
+- R1 is one unit of 7.5 squares between the four units of R2 that make its 30 squares, with one
+  dummy unit of the same size at each end.
+- In the CMFB, the sense resistors R1 and R2 are 16 rhigh units each (85 um long), interdigitated
+  in pairs (R1 R2 R2 R1 ...), and the timing resistors R3 and R4 are rppd units of 74 um beside
+  them. Each group has a dummy at both ends, tied to vss.
+- The error pair is M3 M1 M2 M2 M1 M3 and the PMOS mirror M4 M5 M5 M4. The capacitors are placed
+  C7 C3 C1 C2 C4 C8, mirrored about the cell's middle.
+
+The estimated wire loads were removed from both schematics when the layout was drawn. The table
+compares them with the capacitance extracted by ``signoff extract signoff/ota_cmfb.toml`` on each
+node of one cell, first in total to every other net and then the part to vss. The extracted
+wiring totals are 229 fF for the OTA and 961 fF for the CMFB.
+
+=========  =================  ===============  ============
+node       estimate removed   extracted total  of it to vss
+=========  =================  ===============  ============
+ota outp   3 fF               37.5 fF          4.2 fF
+ota outn   3 fF               36.5 fF          7.1 fF
+ota inp    2 fF               16.2 fF          9.1 fF
+ota inn    2 fF               13.5 fF          5.1 fF
+cmfb cmc   3 fF               79.1 fF          23.7 fF
+cmfb mid   2 fF               68.2 fF          14.9 fF
+cmfb outp  (none)             59.2 fF          38.5 fF
+cmfb outn  (none)             68.6 fF          31.5 fF
+=========  =================  ===============  ============
+
+The OTA's outputs couple mostly to vdd (15 to 17 fF, much of it the vdd column between the two
+output columns) and to cmc (5 fF). The CMFB loads outn with about 9 fF more than outp, most of it
+to cmc (10.8 against 4.8 fF), which is left as drawn.
+
+signoff/ota_cmfb.toml passes DRC, LVS and extraction, and its loop testbench on the extracted
+cells reads the phase margins below (degrees). With one CMFB on node Y the worst case is code 0 at
+slow.
+
+======  ===========  ===========  =============  =============
+corner  X, code 0    Y, code 0    X, code 255    Y, code 255
+======  ===========  ===========  =============  =============
+tt      99.7         76.4         140.2          93.4
+slow    95.9         74.2         135.3          102.8
+fast    103.6        78.9         139.8          92.2
+======  ===========  ===========  =============  =============
+
+signoff/faiquad.toml gives ota and cmfb their layout, so every OTA and CMFB of the filter and the
+tuner is simulated from the extracted netlist. The table compares single testbench runs
+(``signoff sim``) with the schematic figures.
+
+=============================================  ===========  =========  ==========
+figure, testbench and corner                   schematic    extracted  run time
+=============================================  ===========  =========  ==========
+cutoff at code 0, tuning, tt, 27 C             7.2 MHz      6.68 MHz   22 min
+cutoff at code 255, tuning, tt, 27 C           not run      10.83 MHz
+cmfb_stability, stability, tt (worst loop)     77.3 deg     73.1 deg   18 min
+wake_time, startup, slow                       248 ns       none       over 20 min
+=============================================  ===========  =========  ==========
+
+The extracted cells load each filter node with far more than the 3 fF estimates (on node X, three
+OTA outputs of about 37 fF each and a CMFB input of 60 to 70 fF on each side), and the cutoff at
+a given code is about 7 % lower. The calibration search has to take this up, and the calibrated
+testbench was not run on the extracted cells. The worst stability loop is node Y of section B
+at code 0.
+
+The startup testbench at slow did not finish within its 20 minutes on the extracted cells, so it
+gave no wake_time. The extracted CMFB has 85 devices and 493 coupling capacitors against 41
+devices in its schematic, and the filter and the tuner hold five CMFBs and nine OTAs. This is not
+fixed.
+
+Resistors missing from LVS
+   Magic's GDS has no EXTBlock (111/0) on rppd and rhigh and no nSD (7/0) on rhigh, so the kit's
+   extraction found no resistor in either cell and LVS failed. layout/resistor_layers.py copies
+   each resistor cell's pSD onto both layers after Magic has written the GDS.
+
+Output columns side by side
+   With the Metal4 port columns in the schematic's port order, outp and outn ran next to each other
+   over the full height of each cell, and the extracted coupling between them was 31 fF in the CMFB
+   and 9.6 fF in the OTA, which adds to the filter capacitors. The columns now have vss or vdd
+   between the outputs and cmc between the inputs, and the coupling is 8.8 fF and 4.5 fF.
+
+Odd finger count in a unit
+   In a trial with the loads at 300u/1u in 30 fingers (15 to a unit), the stubs of two units' last
+   sources missed their contacts. LVS found those sources open and DRC a Metal2 sliver at the
+   ring above each. The script now refuses a unit with an odd number of fingers above one, and the same
+   trial at 28 fingers passed DRC and LVS.

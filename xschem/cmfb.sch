@@ -173,12 +173,6 @@ C {lab_pin.sym} 620 830 0 0 {name=l_M24_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 800 0 0 {name=l_M24_g sig_type=std_logic lab=senseb}
 C {lab_pin.sym} 620 770 0 0 {name=l_M24_s sig_type=std_logic lab=mid}
 C {lab_pin.sym} 620 800 0 0 {name=l_M24_b sig_type=std_logic lab=vdd}
-C {capa.sym} 800 800 0 0 {name=C5 value=3f m=1 comment="wire load estimate"}
-C {lab_pin.sym} 800 770 0 0 {name=l_C5_p sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 800 830 0 0 {name=l_C5_m sig_type=std_logic lab=vss}
-C {capa.sym} 1000 800 0 0 {name=C6 value=2f m=1 comment="wire load estimate"}
-C {lab_pin.sym} 1000 770 0 0 {name=l_C6_p sig_type=std_logic lab=mid}
-C {lab_pin.sym} 1000 830 0 0 {name=l_C6_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M27 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="nor with rst, series pair"}
 C {lab_pin.sym} 20 1030 0 0 {name=l_M27_d sig_type=std_logic lab=senseb}
 C {lab_pin.sym} -20 1000 0 0 {name=l_M27_g sig_type=std_logic lab=rst}

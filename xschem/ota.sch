@@ -87,15 +87,3 @@ C {lab_pin.sym} 620 230 0 0 {name=l_M10_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 200 0 0 {name=l_M10_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 620 170 0 0 {name=l_M10_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l_M10_b sig_type=std_logic lab=vdd}
-C {capa.sym} 800 200 0 0 {name=C1 value=3f m=1 comment="wire load estimate"}
-C {lab_pin.sym} 800 170 0 0 {name=l_C1_p sig_type=std_logic lab=outp}
-C {lab_pin.sym} 800 230 0 0 {name=l_C1_m sig_type=std_logic lab=vss}
-C {capa.sym} 1000 200 0 0 {name=C2 value=3f m=1 comment="wire load estimate"}
-C {lab_pin.sym} 1000 170 0 0 {name=l_C2_p sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1000 230 0 0 {name=l_C2_m sig_type=std_logic lab=vss}
-C {capa.sym} 1200 200 0 0 {name=C3 value=2f m=1 comment="wire load estimate"}
-C {lab_pin.sym} 1200 170 0 0 {name=l_C3_p sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1200 230 0 0 {name=l_C3_m sig_type=std_logic lab=vss}
-C {capa.sym} 1400 200 0 0 {name=C4 value=2f m=1 comment="wire load estimate"}
-C {lab_pin.sym} 1400 170 0 0 {name=l_C4_p sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1400 230 0 0 {name=l_C4_m sig_type=std_logic lab=vss}
