@@ -514,28 +514,19 @@ fast    103.6        78.9         139.8          92.2
 ======  ===========  ===========  =============  =============
 
 signoff/faiquad.toml gives ota and cmfb their layout, so every OTA and CMFB of the filter and the
-tuner is simulated from the extracted netlist. The table compares single testbench runs
-(``signoff sim``) with the schematic figures.
+tuner is simulated from the extracted netlist (``extracted`` in the configuration, see the note
+on resistor bodies below). The extracted cells load each filter node with far more than the 3 fF
+estimates (on node X, three OTA outputs of about 37 fF each and a CMFB input of 60 to 70 fF on
+each side).
 
-=============================================  ===========  =========  ==========
-figure, testbench and corner                   schematic    extracted  run time
-=============================================  ===========  =========  ==========
-cutoff at code 0, tuning, tt, 27 C             7.2 MHz      6.68 MHz   22 min
-cutoff at code 255, tuning, tt, 27 C           not run      10.83 MHz
-cmfb_stability, stability, tt (worst loop)     77.3 deg     73.1 deg   18 min
-wake_time, startup, slow                       248 ns       none       over 20 min
-=============================================  ===========  =========  ==========
-
-The extracted cells load each filter node with far more than the 3 fF estimates (on node X, three
-OTA outputs of about 37 fF each and a CMFB input of 60 to 70 fF on each side), and the cutoff at
-a given code is about 7 % lower. The calibration search has to take this up, and the calibrated
-testbench was not run on the extracted cells. The worst stability loop is node Y of section B
-at code 0.
-
-The startup testbench at slow did not finish within its 20 minutes on the extracted cells, so it
-gave no wake_time. The extracted CMFB has 85 devices and 493 coupling capacitors against 41
-devices in its schematic, and the filter and the tuner hold five CMFBs and nine OTAs. This is not
-fixed.
+Floating resistor bodies
+   Magic extracts the poly under each resistor's salicide block as a net of its own that only
+   capacitors reach (7 in the OTA, 43 in the CMFB), and the simulation holds each by 1e15 ohm.
+   Every operating point then took gmin stepping, and a tuning run at one code took 192 s against
+   16 s on the schematics. layout/join_bodies.py hands each body to the resistor whose terminals
+   couple to it most and splits its capacitors between those two terminals, and
+   faiquad.toml simulates that netlist. The same run took 32 s and gave the same cutoff (10.239
+   MHz at code 72, tt) as the netlist with floating bodies.
 
 Resistors missing from LVS
    Magic's GDS has no EXTBlock (111/0) on rppd and rhigh and no nSD (7/0) on rhigh, so the kit's

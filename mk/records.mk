@@ -29,3 +29,22 @@ record-no-ibias: netlist ctrl
 	@mkdir -p build/records
 	signoff sim $(RECORDS) no_ibias --corner tt \
 	  --out build/records/no_ibias 2>&1 | tee build/records/no_ibias.txt
+
+.PHONY: record-duty-cycle record-comparator-offset
+
+records: record-duty-cycle record-comparator-offset
+
+# replica decision point with 20 mV planted at the replica ota's input, at fixed code 67
+record-duty-cycle: netlist ctrl
+	@mkdir -p build/records
+	signoff sim $(RECORDS) duty_cycle --corner tt --at duty=0.45,0.5,0.55 -j 2 \
+	  --out build/records/duty_cycle 2>&1 | tee build/records/duty_cycle.txt
+	python3 -m faiquad.records duty-table build/records/duty_cycle/spec/duty_cycle \
+	  | tee -a build/records/duty_cycle.txt
+
+record-comparator-offset: netlist
+	@mkdir -p build/records
+	signoff sim $(RECORDS) comparator_offset --corner tt --samples 20 -j 2 \
+	  --out build/records/comparator_offset 2>&1 | tee build/records/comparator_offset.txt
+	python3 -m faiquad.records offset build/records/comparator_offset/spec/comparator_offset --samples 20 \
+	  | tee -a build/records/comparator_offset.txt
