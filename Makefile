@@ -8,11 +8,11 @@ PYTHON_EXE ?= python3
 CELLS := ota cmfb bias dac comparator replica
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := build/layout/ota.gds build/layout/cmfb.gds
-JOINED := build/joined/ota.spice build/joined/cmfb.spice
+REDUCED := build/reduced/ota.spice build/reduced/cmfb.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout test plots clean
+.PHONY: all netlist layout reduced test plots clean
 
 all: netlist ctrl
 	signoff sim signoff/faiquad.toml function --corner tt
@@ -40,7 +40,10 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@
 
-layout: $(JOINED)
+layout: $(LAYOUTS)
+
+# extracted netlists for simulation, used by the recorded whole-chip run on the drawn cells
+reduced: $(REDUCED)
 
 # one magic run draws both cells; stale files go first, so a failed run leaves none
 $(LAYOUTS) &: layout/ota_cmfb.tcl layout/resistor_layers.py
@@ -50,12 +53,12 @@ $(LAYOUTS) &: layout/ota_cmfb.tcl layout/resistor_layers.py
 	@test -s build/layout/ota.gds && test -s build/layout/cmfb.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/resistor_layers.py $(LAYOUTS)
 
-# signoff's own extraction, with the resistor bodies joined to their terminals for simulation
-$(JOINED) &: $(LAYOUTS) $(NETLISTS) layout/join_bodies.py
-	@mkdir -p build/joined
+# signoff's own extraction, reduced for simulation
+$(REDUCED) &: $(LAYOUTS) $(NETLISTS) layout/reduce_extracted.py
+	@mkdir -p build/reduced
 	signoff extract signoff/ota_cmfb.toml ota cmfb
-	python3 layout/join_bodies.py build/extracted/ota.spice build/joined/ota.spice
-	python3 layout/join_bodies.py build/extracted/cmfb.spice build/joined/cmfb.spice
+	python3 layout/reduce_extracted.py build/extracted/ota.spice build/reduced/ota.spice
+	python3 layout/reduce_extracted.py build/extracted/cmfb.spice build/reduced/cmfb.spice
 
 clean:
 	rm -rf build

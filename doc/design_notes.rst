@@ -108,6 +108,26 @@ DC gain
 
    The first cut keeps 12 to 23 dB, and ota_gain stays in the pending list.
 
+Filter capacitors for the shape over corners
+   The capacitors were first drawn for the ideal Q at tt and code 72 with the OTA's finite gain,
+   which put section B at a ratio for Q = 1.81, and the calibrated response's shape error read
+   0.64, 1.19 and 0.37 dB at tt, slow and fast against 0.5. The gain differs between the
+   corners' calibrated codes (code 68 at tt, 119 at slow, 36 at fast), so one set of ratios has to
+   serve all three. A sweep of the ratios (``c1/c2`` of section A from 0.30 to 0.52 and of section
+   B from 2.0 to 3.8, and section B's size) at those codes gave the shape below in the calibrated
+   testbench (schematic, no mismatch). The last row is drawn, scaled by 0.985 to centre the
+   cutoff. The error is very sensitive to section A's ratio, and it is met with about 0.1 dB to
+   spare.
+
+   ==============================  =========  =========  =========
+   ratios of sections A and B      tt         slow       fast
+   ==============================  =========  =========  =========
+   0.357 and 3.28 (first cut)      0.64 dB    1.19 dB    0.37 dB
+   0.46 and 2.2                    0.14 dB    0.62 dB    0.30 dB
+   0.50 and 2.2                    0.52 dB    0.19 dB    0.79 dB
+   0.48 and 2.0                    0.23 dB    0.39 dB    0.40 dB
+   ==============================  =========  =========  =========
+
 CMFB
 ----
 
@@ -513,20 +533,33 @@ slow    95.9         74.2         135.3          102.8
 fast    103.6        78.9         139.8          92.2
 ======  ===========  ===========  =============  =============
 
-signoff/faiquad.toml gives ota and cmfb their layout, so every OTA and CMFB of the filter and the
-tuner is simulated from the extracted netlist (``extracted`` in the configuration, see the note
-on resistor bodies below). The extracted cells load each filter node with far more than the 3 fF
-estimates (on node X, three OTA outputs of about 37 fF each and a CMFB input of 60 to 70 fF on
-each side).
+The extracted cells load each filter node with far more than the 3 fF estimates (on node X, three
+OTA outputs of about 37 fF each and a CMFB input of 60 to 70 fF on each side). The whole chip was
+run once on them (note below), and signoff/faiquad.toml still simulates the schematics.
 
-Floating resistor bodies
+Floating resistor bodies and split devices
    Magic extracts the poly under each resistor's salicide block as a net of its own that only
    capacitors reach (7 in the OTA, 43 in the CMFB), and the simulation holds each by 1e15 ohm.
    Every operating point then took gmin stepping, and a tuning run at one code took 192 s against
-   16 s on the schematics. layout/join_bodies.py hands each body to the resistor whose terminals
-   couple to it most and splits its capacitors between those two terminals, and
-   faiquad.toml simulates that netlist. The same run took 32 s and gave the same cutoff (10.239
-   MHz at code 72, tt) as the netlist with floating bodies.
+   16 s on the schematics. layout/reduce_extracted.py (``make reduced``) hands each body to the
+   resistor whose terminals couple to it most and splits its capacitors between those two
+   terminals. Joining the bodies alone brought the run to 32 s with the same cutoff (10.239 MHz at
+   code 72, tt). The script also merges the units that the layout draws for one device (parallel
+   fingers, series resistor segments, whose inner nodes' capacitors go to the ends by position),
+   which took the same run from 46 to 25 s on a loaded machine and moved the cutoff by -0.45 %
+   (10.630 to 10.582 MHz) and the OTA gain by -0.04 dB.
+
+Whole chip on the drawn cells
+   With the layout keys in signoff/faiquad.toml and the bodies joined, one whole run of
+   ``signoff run signoff/faiquad.toml`` (commit dd6a93e, the filter capacitors of the first cut)
+   took 58 min on 8 cores shared with other runs, against 14 min on the schematics. It read
+   wake_time 453, 1002 and 566 ns at tt, slow and fast against 300, hd3 -51.3 dBc at tt,
+   cmfb_stability 70.6 degrees, cutoff_calibrated 9.69 to 10.15 MHz and 9.93 to 10.45 MHz over the
+   mismatch samples, and bias_startup stopped at tt and -40 C with a timestep too small. At slow
+   the filter's common mode reached 0.75 V 100 ns after pd fell, then sagged to 0.70 V near 500 ns
+   and came back over 1 us; on the schematics the same sag is 16 mV. The cause is not found, so
+   signoff/faiquad.toml simulates the schematics, and the drawn cells are judged by
+   signoff/ota_cmfb.toml alone.
 
 Resistors missing from LVS
    Magic's GDS has no EXTBlock (111/0) on rppd and rhigh and no nSD (7/0) on rhigh, so the kit's

@@ -1,0 +1,212 @@
+"""Reduce an extracted netlist for simulation: resistor bodies joined, units merged.
+
+Magic extracts the poly under each resistor's salicide block as a net of its own that only
+capacitors reach, and the simulation would carry it as a floating node held by 1e15 ohm, which
+costs gmin stepping at every operating point. Each body is handed to the resistor whose
+terminals couple to it most, and its capacitors are split between the two terminals. The units
+that the layout draws for one schematic device (parallel transistor fingers, series resistor
+segments) are merged back into one device, because the simulation time follows the device count.
+Capacitors on a merged resistor's inner nodes go to its ends in proportion to their position.
+"""
+
+import argparse
+import collections
+import re
+import sys
+
+RESISTORS = ("rppd", "rhigh", "rsil")
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+class Device:
+    def __init__(self, fields):
+        self.name = fields[0]
+        words = [field for field in fields[1:] if "=" not in field]
+        self.nets = words[:-1]
+        self.model = words[-1]
+        self.params = collections.OrderedDict()
+        for field in fields[1:]:
+            if "=" in field:
+                key, value = field.split("=", 1)
+                self.params[key] = value
+
+    def line(self):
+        params = " ".join("%s=%s" % item for item in self.params.items())
+        return " ".join([self.name] + self.nets + [self.model, params]).rstrip()
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError("cannot read the value %s" % text)
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def parse(lines):
+    header = None
+    devices, capacitors = [], []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            header = fields
+        elif fields[0].lower() == ".ends":
+            break
+        elif header is None:
+            continue
+        elif fields[0][0] in "Cc":
+            capacitors.append([fields[1], fields[2], number(fields[3])])
+        elif fields[0].lower().startswith("rfloat"):
+            continue
+        elif fields[0][0] in "Xx":
+            devices.append(Device(fields))
+        else:
+            raise ValueError("element %s is not read here" % fields[0])
+    if header is None:
+        raise ValueError("no .subckt line")
+    return header, devices, capacitors
+
+
+def join_bodies(ports, devices, capacitors):
+    touched = {net for device in devices for net in device.nets}
+    capacitor_nets = {net for capacitor in capacitors for net in capacitor[:2]}
+    bodies = {net for net in capacitor_nets - touched - ports if net != "0"}
+    resistors = [tuple(device.nets[:2]) for device in devices if device.model in RESISTORS]
+    owner = {}
+    for body in bodies:
+        coupling = collections.Counter()
+        for first, second, value in capacitors:
+            if body in (first, second):
+                other = second if first == body else first
+                for terminals in resistors:
+                    if other in terminals:
+                        coupling[terminals] += value
+        if not coupling:
+            raise ValueError("body %s couples to no resistor terminal" % body)
+        owner[body] = coupling.most_common(1)[0][0]
+    joined = []
+    for first, second, value in capacitors:
+        ends = [owner.get(net, (net,)) for net in (first, second)]
+        share = value / (len(ends[0]) * len(ends[1]))
+        joined += [[a, b, share] for a in ends[0] for b in ends[1] if a != b]
+    return joined, len(bodies)
+
+
+def merge_resistors(ports, devices, capacitors):
+    uses = collections.Counter(net for device in devices for net in device.nets[:2])
+    for device in devices:
+        if device.model not in RESISTORS:
+            for net in device.nets:
+                uses[net] += 2
+    merged = 0
+    while True:
+        inner = None
+        for device in devices:
+            if device.model not in RESISTORS:
+                continue
+            for net in device.nets[:2]:
+                if uses[net] == 2 and net not in ports and net != device.nets[1 - device.nets[:2].index(net)]:
+                    inner = net
+                    break
+            if inner:
+                break
+        if inner is None:
+            return merged
+        pair = [device for device in devices if device.model in RESISTORS and inner in device.nets[:2]]
+        first, second = pair
+        if (first.model, first.params.get("w"), first.nets[2]) != (second.model, second.params.get("w"), second.nets[2]):
+            raise ValueError("resistors %s and %s in series differ" % (first.name, second.name))
+        start = first.nets[0] if first.nets[1] == inner else first.nets[1]
+        end = second.nets[1] if second.nets[0] == inner else second.nets[0]
+        length_first, length_second = number(first.params["l"]), number(second.params["l"])
+        fraction = length_first / (length_first + length_second)
+        for capacitor in list(capacitors):
+            for index in (0, 1):
+                if capacitor[index] == inner:
+                    capacitors.remove(capacitor)
+                    other = capacitor[1 - index]
+                    for net, share in ((start, 1 - fraction), (end, fraction)):
+                        if net != other:
+                            capacitors.append([net, other, capacitor[2] * share])
+                    break
+        first.nets[0], first.nets[1] = start, end
+        first.params["l"] = "%.6gu" % ((length_first + length_second) * 1e6)
+        devices.remove(second)
+        uses[inner] = 0
+        merged += 1
+
+
+def merge_transistors(devices):
+    groups = collections.OrderedDict()
+    for device in devices:
+        if device.model not in TRANSISTORS:
+            groups[id(device)] = [device]
+            continue
+        drain, gate, source, bulk = device.nets
+        key = (device.model, device.params.get("l"), frozenset((drain, source)), gate, bulk)
+        groups.setdefault(key, []).append(device)
+    result = []
+    for units in groups.values():
+        head = units[0]
+        if len(units) > 1:
+            width = sum(number(unit.params["w"]) for unit in units)
+            fingers = sum(int(unit.params.get("ng", "1")) for unit in units)
+            for area, perimeter in (("ad", "pd"), ("as", "ps")):
+                for key in (area, perimeter):
+                    total = 0.0
+                    for unit in units:
+                        same = unit.nets[0] == head.nets[0]
+                        own = key if same else key.replace("d", "#").replace("s", "d").replace("#", "s")
+                        total += number(unit.params.get(own, "0"))
+                    head.params[key] = "%.6g" % total
+            head.params["w"] = "%.6gu" % (width * 1e6)
+            head.params["ng"] = str(fingers)
+        result.append(head)
+    return result, len(devices) - len(result)
+
+
+def reduce(lines):
+    header, devices, capacitors = parse(lines)
+    ports = set(header[2:])
+    capacitors, bodies = join_bodies(ports, devices, capacitors)
+    devices = [device for device in devices if len(set(device.nets)) > 1]
+    series = merge_resistors(ports, devices, capacitors)
+    devices, parallel = merge_transistors(devices)
+
+    # capacitors between the same two nets in one element, none across a short
+    totals = collections.OrderedDict()
+    for first, second, value in capacitors:
+        if first != second:
+            key = tuple(sorted((first, second)))
+            totals[key] = totals.get(key, 0.0) + value
+    output = [" ".join(header)]
+    output += [device.line() for device in devices]
+    output += ["C%d %s %s %.6g" % (index, first, second, value)
+               for index, ((first, second), value) in enumerate(totals.items())]
+    output.append(".ends %s" % header[1])
+    return output, (bodies, series, parallel)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("source")
+    parser.add_argument("output")
+    arguments = parser.parse_args(argv)
+    with open(arguments.source) as handle:
+        lines = handle.read().splitlines()
+    try:
+        output, (bodies, series, parallel) = reduce(lines)
+    except (ValueError, KeyError) as error:
+        sys.exit("%s: %s" % (arguments.source, error))
+    summary = "%d resistor bodies joined, %d series and %d parallel units merged" % (bodies, series, parallel)
+    with open(arguments.output, "w") as handle:
+        handle.write("* %s reduced from %s by layout/reduce_extracted.py: %s\n"
+                     % (output[0].split()[1], arguments.source, summary))
+        handle.write("\n".join(output) + "\n")
+    print("%s: %s" % (arguments.output, summary))
+
+
+if __name__ == "__main__":
+    main()
