@@ -268,7 +268,8 @@ reviewer with the requirements and the locked rows, by reading and short calcula
      - NMOS cross-coupled pair on the outputs with its tail from ntail, in weak inversion,
        cancelling 0.55 of the output conductance at ff and -40 C and 0.40 at ss and 85 C. Main pair
        34.4u/2u, loads 300u/1u. The gain at the 10 MHz code is 27 to 31 dB, short of 34 dB, after
-       the three ways listed in the design notes (DC gain), and ota_gain is pending.
+       the three ways listed in the design notes (DC gain), and ota_gain is pending. A fourth
+       attempt (wide main pair, short loads) kept hd3 but not the rising cutoff.
      - ota_gain and tuning_step rows (tuning testbench, both temperature ends of every corner),
        tuning_range_high.
    * - T2
@@ -278,15 +279,20 @@ reviewer with the requirements and the locked rows, by reading and short calcula
      - the row fails within the plan's own allowances
      - The row compares shape: the response normalised to its own DC gain and -3 dB frequency,
        against the prototype from 0.01 to 1.5 times the cutoff, at most 0.5 dB.
-     - response_error_db (calibrated testbench, every corner).
+     - response_error_db (calibrated testbench, every corner), met with the capacitor ratios
+       set for the three corners' calibrated codes.
    * - T3
      - Auto-zero in unity gain leaves Vos/(1 + A), 1.85 % of the cutoff at a loop gain of 17, and
        with C_rep on the output one reset period stores 73 % of the offset. A run that only
        compares duty cycles misses a residue that does not depend on the duty cycle.
      - degrades cutoff_calibrated_mismatch, or blocks calibration_time
-     - Not built yet. The replica still chops at the falling clock edge, so the offset cancels
-       only at 50 % duty.
-     - The recorded duty-cycle and offset run is pending.
+     - Not built. The replica still chops at the falling clock edge. A nulling pair on the
+       replica OTA reached a loop gain of about 6.5 against 110 (design notes, Nulling input, not
+       adopted), and chopping over two periods still moved the decision by 6.7 % for a planted
+       20 mV.
+     - make record-duty-cycle (doc/records.rst): with 20 mV planted the decision moved -5.31,
+       -2.57 and +0.40 % at 45, 50 and 55 % duty, so the residue that does not depend on the duty
+       cycle is there too. Still open, listed as duty_cycle_case.
    * - T4
      - pd drives the search part's switch, isolation and clear together, so at wake its flops
        power up at random with the clear gone, and a state that looks like a search can drive a

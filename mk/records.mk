@@ -1,7 +1,10 @@
 RECORDS := benches/records/records.toml
 RECORD_JOBS ?= 4
 
-.PHONY: records record-calibrated-mismatch record-code-extremes record-hd3-slow-hot record-no-ibias
+# signoff sim exits non-zero when a row is missed, which a record keeps as its result: run
+# the records with make -k so that one miss does not stop the others
+
+.PHONY: records record-calibrated-mismatch record-code-extremes record-code-extremes-slow record-code-extremes-fast record-hd3-slow-hot record-no-ibias
 
 records: record-calibrated-mismatch record-code-extremes record-hd3-slow-hot record-no-ibias record-crossings
 
@@ -12,10 +15,15 @@ record-calibrated-mismatch: netlist ctrl
 	  --out build/records/calibrated_mismatch 2>&1 | tee build/records/calibrated_mismatch.txt
 
 # the codes near the ends of the range, without mismatch
-record-code-extremes: netlist ctrl
+record-code-extremes: record-code-extremes-slow record-code-extremes-fast
+
+record-code-extremes-slow: netlist ctrl
 	@mkdir -p build/records
 	signoff sim signoff/faiquad.toml calibrated --corner slow --at temp=85 --samples 0 \
 	  --out build/records/code_extremes_slow 2>&1 | tee build/records/code_extremes_slow.txt
+
+record-code-extremes-fast: netlist ctrl
+	@mkdir -p build/records
 	signoff sim signoff/faiquad.toml calibrated --corner fast --at temp=-40 --samples 0 \
 	  --out build/records/code_extremes_fast 2>&1 | tee build/records/code_extremes_fast.txt
 

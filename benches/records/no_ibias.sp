@@ -23,14 +23,14 @@ meas tran supply find v(vdd) at=2.55u
 let code = 0
 foreach bit 0 1 2 3 4 5 6 7
   meas tran bit_level find v(code$bit) at=2.55u
-  if bit_level > supply / 2
+  if bit_level gt supply / 2
     let code = code + 2 ^ $bit
   end
 end
 meas tran done_level find v(done) at=2.55u
 meas tran error_level find v(cal_err) at=2.55u
-let done_flag = done_level > supply / 2
-let error_flag = error_level > supply / 2
+let done_flag = done_level gt supply / 2
+let error_flag = error_level gt supply / 2
 echo "code = $&code"
 echo "done = $&done_flag"
 echo "cal_err = $&error_flag"

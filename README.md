@@ -68,22 +68,29 @@ make test     # pytest, then signoff run on every configuration in signoff/
 The ibias source must be off in power-down or able to follow the pin to 25 mV above vdd, because
 in power-down the chip returns that current to vdd through a clamp instead of sinking it.
 
-`make record-crossings` runs the tuning, stability and calibrated testbenches at the crossings of
-the specification's ranges (ss at -40 C and 1.08 V, ff at 85 C and 1.08 V, ss with bcs passives,
-ff with wcs passives) as a record outside CI. It has not been run on these sources.
+`make -k records` runs the records that are too long for CI: the calibrated cutoff over mismatch
+at slow and fast, the code extremes, hd3 at slow and 85 C, a start without ibias and each block's
+shortest testbenches at the crossings of the specification's ranges. `make record-duty-cycle` and
+`make record-comparator-offset` measure the calibration's offsets. Their last results are in
+doc/records.rst.
+
+`make layout` draws the OTA and its CMFB (layout/ota_cmfb.tcl, Magic), which
+signoff/ota_cmfb.toml checks by DRC, LVS, extraction and the common-mode loop testbench.
+`make reduced` writes their extracted netlists reduced for simulation (layout/reduce_extracted.py).
 
 The sign-off is `signoff`, a tool this project needs on the PATH. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which lists each unmet row with its figure and reason and each part not built yet.
 
-The build needs ngspice with the XSPICE d_cosim plug-in for Icarus, Icarus Verilog, xschem, Yosys
-with read_slang, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`.
+The build needs ngspice with the XSPICE d_cosim plug-in for Icarus, Icarus Verilog, xschem, Magic,
+Netgen, KLayout, Yosys with read_slang, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: ota, cmfb, bias, dac, comparator, replica |
+| layout/ | the Magic script that draws ota and cmfb, and the scripts that finish its GDS and reduce its extraction |
 | spice/ | levels above the leaves: biquad, filter, tuner, faiquad_core, faiquad, and the controller's co-simulation wrapper |
 | rtl/ | cal_ctrl, the calibration controller |
 | benches/ | ngspice testbenches and the calibrated command |
