@@ -69,6 +69,14 @@ def shape_error_db(freq, gain_db, low=0.01, high=1.5):
     return float(np.max(np.abs(error)))
 
 
+def rising_edges(time, value, threshold):
+    """Times at which value rises through threshold, interpolated between samples."""
+    above = value > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    fraction = (threshold - value[index - 1]) / (value[index] - value[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
 def settling_time(time, value, final, tolerance, start, dwell=0.2):
     """Time after start at which value last left final +- tolerance.
 

@@ -25,14 +25,12 @@ def code_at(data, index):
 
 
 def first_rise(time, value, threshold):
-    above = np.nonzero(value > threshold)[0]
-    if len(above) == 0:
-        raise MeasureError("signal never rises")
-    index = above[0]
-    if index == 0:
+    if value[0] > threshold:
         raise MeasureError("signal is high from the start")
-    fraction = (threshold - value[index - 1]) / (value[index] - value[index - 1])
-    return time[index - 1] + fraction * (time[index] - time[index - 1])
+    edges = measure.rising_edges(time, value, threshold)
+    if len(edges) == 0:
+        raise MeasureError("signal never rises")
+    return edges[0]
 
 
 def calibrated_window(data):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from faiquad.measure import MeasureError
+from faiquad.measure import MeasureError, rising_edges
 from faiquad.spicedata import column, read_wrdata
 
 TRIALS = 8
@@ -14,13 +14,6 @@ SETTLING_TRIALS = 2
 # the comparator's latch fires about 27 ns after strobe at tt, so the held value is read just before
 HOLD_DELAY = 20e-9
 TRIP_MV = 80.0
-
-
-def rising_edges(time, value, threshold):
-    above = value > threshold
-    index = np.flatnonzero(~above[:-1] & above[1:]) + 1
-    fraction = (threshold - value[index - 1]) / (value[index] - value[index - 1])
-    return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
 def held_values(time, strobe, held, threshold, delay=HOLD_DELAY):

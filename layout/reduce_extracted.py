@@ -16,6 +16,7 @@ import sys
 
 RESISTORS = ("rppd", "rhigh", "rsil")
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class Device:
@@ -95,6 +96,7 @@ def join_bodies(ports, devices, capacitors):
 
 
 def merge_resistors(ports, devices, capacitors):
+    # an inner node joins exactly two resistor terminals, so a net on any other device never is one
     uses = collections.Counter(net for device in devices for net in device.nets[:2])
     for device in devices:
         if device.model not in RESISTORS:
@@ -104,12 +106,10 @@ def merge_resistors(ports, devices, capacitors):
     while True:
         inner = None
         for device in devices:
-            if device.model not in RESISTORS:
+            ends = device.nets[:2]
+            if device.model not in RESISTORS or ends[0] == ends[1]:
                 continue
-            for net in device.nets[:2]:
-                if uses[net] == 2 and net not in ports and net != device.nets[1 - device.nets[:2].index(net)]:
-                    inner = net
-                    break
+            inner = next((net for net in ends if uses[net] == 2 and net not in ports), None)
             if inner:
                 break
         if inner is None:
@@ -157,8 +157,7 @@ def merge_transistors(devices):
                 for key in (area, perimeter):
                     total = 0.0
                     for unit in units:
-                        same = unit.nets[0] == head.nets[0]
-                        own = key if same else key.replace("d", "#").replace("s", "d").replace("#", "s")
+                        own = key if unit.nets[0] == head.nets[0] else SWAPPED[key]
                         total += number(unit.params.get(own, "0"))
                     head.params[key] = "%.6g" % total
             head.params["w"] = "%.6gu" % (width * 1e6)

@@ -4,9 +4,11 @@ RECORD_JOBS ?= 4
 # signoff sim exits non-zero when a row is missed, which a record keeps as its result: run
 # the records with make -k so that one miss does not stop the others
 
-.PHONY: records record-calibrated-mismatch record-code-extremes record-code-extremes-slow record-code-extremes-fast record-hd3-slow-hot record-no-ibias
+.PHONY: records record-calibrated-mismatch record-code-extremes record-code-extremes-slow record-code-extremes-fast
+.PHONY: record-hd3-slow-hot record-no-ibias record-duty-cycle record-comparator-offset
 
 records: record-calibrated-mismatch record-code-extremes record-hd3-slow-hot record-no-ibias record-crossings
+records: record-duty-cycle record-comparator-offset
 
 # calibrated cutoff over the ten mismatch samples at slow and at fast
 record-calibrated-mismatch: netlist ctrl
@@ -37,10 +39,6 @@ record-no-ibias: netlist ctrl
 	@mkdir -p build/records
 	signoff sim $(RECORDS) no_ibias --corner tt \
 	  --out build/records/no_ibias 2>&1 | tee build/records/no_ibias.txt
-
-.PHONY: record-duty-cycle record-comparator-offset
-
-records: record-duty-cycle record-comparator-offset
 
 # replica decision point with 20 mV planted at the replica ota's input, at fixed code 67
 record-duty-cycle: netlist ctrl
