@@ -14,7 +14,7 @@ from faiquad.post import code_at, first_rise  # noqa: E402
 from faiquad.spicedata import column, read_wrdata  # noqa: E402
 
 RESET_CODE = 72
-CALIBRATE_UNTIL = 2.0e-6
+CALIBRATE_UNTIL = 2.3e-6
 
 
 STDCELLS = os.path.join(

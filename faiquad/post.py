@@ -11,7 +11,7 @@ from faiquad.measure import MeasureError
 from faiquad.spicedata import column, read_wrdata
 
 ENABLE_AT = 200e-9
-WINDOW_START = 2.1e-6
+WINDOW_START = 2.5e-6
 SETTLE_BEFORE_WINDOW = 200e-9
 
 

@@ -19,11 +19,12 @@ module cal_ctrl (
     // with the two synchroniser cycles and the start cycle, six start-up cycles
     localparam logic [1:0] STARTUP_WAIT = 2'd3;
 
-    typedef enum logic [1:0] {
-        WAIT      = 2'd0,
-        RESET     = 2'd1,
-        INTEGRATE = 2'd2,
-        DECIDE    = 2'd3
+    typedef enum logic [2:0] {
+        WAIT      = 3'd0,
+        RESET     = 3'd1,
+        INTEGRATE = 3'd2,
+        SWAPPED   = 3'd3,
+        DECIDE    = 3'd4
     } phase_t;
 
     logic gclk;
@@ -41,7 +42,7 @@ module cal_ctrl (
     logic [7:0] held;
     logic [7:0] final_code;
     logic       done_held, error_held;
-    logic       reset_phase, strobe_phase, chop_window, chop_half;
+    logic       reset_phase, strobe_phase, chop_phase;
 
     // clock gate, closed by pd
     sg13g2_lgcp_1 clock_gate (
@@ -102,7 +103,8 @@ module cal_ctrl (
                     wait_count <= wait_count - 1'b1;
                 end
                 RESET:     phase <= INTEGRATE;
-                INTEGRATE: phase <= DECIDE;
+                INTEGRATE: phase <= SWAPPED;
+                SWAPPED:   phase <= DECIDE;
                 DECIDE: begin
                     phase <= RESET;
                     if (bit_index == 0) begin
@@ -113,6 +115,7 @@ module cal_ctrl (
                         trial     <= final_code | (8'd1 << (bit_index - 1'b1));
                     end
                 end
+                default: phase <= RESET;
             endcase
         end
 
@@ -133,25 +136,22 @@ module cal_ctrl (
     assign cal_err = error_held & ~active;
 
     // replica and comparator phases
+    // the replica integrates for two whole periods with chop swapped on the rising edge
+    // between them, which keeps the offset's residue independent of the duty cycle. chop
+    // stays high through the decision and falls with the next reset.
     always_ff @(posedge gclk or negedge search_clear_n)
         if (!search_clear_n) begin
             reset_phase  <= 1'b1;
             strobe_phase <= 1'b0;
-            chop_window  <= 1'b0;
+            chop_phase   <= 1'b0;
         end else begin
-            reset_phase  <= ~(active && (phase == RESET || phase == INTEGRATE));
-            strobe_phase <= active && phase == INTEGRATE;
-            chop_window  <= active && (phase == RESET || phase == INTEGRATE);
+            reset_phase  <= ~(active && (phase == RESET || phase == INTEGRATE || phase == SWAPPED));
+            strobe_phase <= active && phase == SWAPPED;
+            chop_phase   <= active && (phase == INTEGRATE || phase == SWAPPED);
         end
-
-    // chop_half rises at the falling edge inside the integrate cycle and
-    // drops half a cycle into the next reset, so chop_window ends the pulse
-    always_ff @(negedge gclk or negedge search_clear_n)
-        if (!search_clear_n) chop_half <= 1'b0;
-        else                 chop_half <= active && (phase == INTEGRATE || phase == DECIDE);
 
     assign rst_int = reset_phase;
     assign strobe  = strobe_phase;
-    assign chop    = chop_half & chop_window;
+    assign chop    = chop_phase;
 
 endmodule

@@ -270,12 +270,12 @@ C {lab_pin.sym} 620 1170 0 0 {name=l_MSHP_s sig_type=std_logic lab=ob}
 C {lab_pin.sym} 580 1200 0 0 {name=l_MSHP_g sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 620 1230 0 0 {name=l_MSHP_d sig_type=std_logic lab=oa}
 C {lab_pin.sym} 620 1200 0 0 {name=l_MSHP_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MRAN w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="clears 4.5 pf within the reset"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MRAN w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="clears 11.8 pf within the reset"}
 C {lab_pin.sym} 820 1170 0 0 {name=l_MRAN_d sig_type=std_logic lab=xp}
 C {lab_pin.sym} 780 1200 0 0 {name=l_MRAN_g sig_type=std_logic lab=rst_int}
 C {lab_pin.sym} 820 1230 0 0 {name=l_MRAN_s sig_type=std_logic lab=xn}
 C {lab_pin.sym} 820 1200 0 0 {name=l_MRAN_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MRAP w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="clears 4.5 pf within the reset"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MRAP w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="clears 11.8 pf within the reset"}
 C {lab_pin.sym} 1020 1170 0 0 {name=l_MRAP_s sig_type=std_logic lab=xn}
 C {lab_pin.sym} 980 1200 0 0 {name=l_MRAP_g sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 1020 1230 0 0 {name=l_MRAP_d sig_type=std_logic lab=xp}
@@ -350,10 +350,10 @@ C {lab_pin.sym} 620 1570 0 0 {name=l_MRHP_s sig_type=std_logic lab=refp}
 C {lab_pin.sym} 580 1600 0 0 {name=l_MRHP_g sig_type=std_logic lab=rst_int}
 C {lab_pin.sym} 620 1630 0 0 {name=l_MRHP_d sig_type=std_logic lab=rn}
 C {lab_pin.sym} 620 1600 0 0 {name=l_MRHP_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CR1 w=39.2u l=39.2u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, trimmed for the tt flip"}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CR1 w=62.8u l=62.8u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, trimmed to centre tt, slow and fast"}
 C {lab_pin.sym} 800 1570 0 0 {name=l_CR1_p sig_type=std_logic lab=xp}
 C {lab_pin.sym} 800 1630 0 0 {name=l_CR1_m sig_type=std_logic lab=xn}
-C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CR2 w=39.2u l=39.2u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, flipped plates"}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CR2 w=62.8u l=62.8u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, flipped plates"}
 C {lab_pin.sym} 1000 1570 0 0 {name=l_CR2_p sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1000 1630 0 0 {name=l_CR2_m sig_type=std_logic lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CSP1 w=22.4u l=22.4u model=cap_cmim spiceprefix=X m=1 comment="signal coupling, one of four"}
