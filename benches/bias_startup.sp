@@ -45,7 +45,12 @@ istep vcm 0 dc 0 pwl(0 0 300n 0 301n {step_current})
 * intended state of the vcm replica, for the reference operating point; the hold latch is
 * set as a powered chip holds it
 .nodeset v(vcm)=0.71 v(xcore.xbias.source)=0.18 v(xcore.xbias.kgate)=0.5 v(xcore.xbias.pgate)={vdd-0.64}
+* without it gmin stepping at slow and -40 c ended in the state with no current
+.nodeset v(xcore.ntail)=0.43
 .nodeset v(xcore.xtuner.xcomparator.hold_p)=0 v(xcore.xtuner.xcomparator.hold_n)={vdd}
+
+* the otas' switched supplies start near vdd, as in chip.spice
+.nodeset v(xcore.xfilter.xloops.vdda)={vdd-0.05} v(xcore.xtuner.vdda)={vdd-0.05}
 
 .control
 set wr_singlescale

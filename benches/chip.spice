@@ -5,3 +5,7 @@ rclk clk_src clk 100
 rrstn rst_n_src rst_n 100
 ren en_src en 100
 rpd pd_src pd 100
+
+* the otas' switched supplies start near vdd, where leakage holds them in power-down; without
+* this the operating point of the startup testbench at slow found no solution
+.nodeset v(xdut.xcore.xfilter.xloops.vdda)={vdd-0.05} v(xdut.xcore.xtuner.vdda)={vdd-0.05}

@@ -4,4 +4,5 @@
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/tuner.spice
+.include $ROOT/spice/supply_switch.spice
 .include $ROOT/spice/ctrl.spice

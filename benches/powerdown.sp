@@ -31,6 +31,9 @@ vpd pd_src 0 {vdd}
 .nodeset v(xcore.xtuner.xcomparator.hold_p)=0 v(xcore.xtuner.xcomparator.hold_n)={vdd}
 
 .tran 0.1n 1.2u
+* the otas' switched supplies start near vdd, as in chip.spice
+.nodeset v(xcore.xfilter.xloops.vdda)={vdd-0.05} v(xcore.xtuner.vdda)={vdd-0.05}
+
 .control
 save v(vdd) i(vvdd) i(vbiassupply) v(code3) v(code6) v(done)
 run

@@ -7,14 +7,14 @@ file mkdir $out
 # resistor's units are in series, l/units long each.
 #   name  device  w    l     nf  units  nets (mos: d g s, resistor: top bottom)
 set ota_devices {
-    M1    nmos    10   1     1   2      {outn inp s1p}
-    M2    nmos    10   1     1   2      {outp inn s1n}
-    M5    nmos    7    1     1   2      {outp inp s2p}
-    M6    nmos    7    1     1   2      {outn inn s2n}
+    M1    nmos    10   1     2   2      {outn inp s1p}
+    M2    nmos    10   1     2   2      {outp inn s1n}
+    M5    nmos    7    1     2   2      {outp inp s2p}
+    M6    nmos    7    1     2   2      {outn inn s2n}
     M3    nmos    32   0.5   8   2      {s1p ntail vss}
     M4    nmos    32   0.5   8   2      {s1n ntail vss}
-    M7    nmos    4    0.5   1   2      {s2p ntail vss}
-    M8    nmos    4    0.5   1   2      {s2n ntail vss}
+    M7    nmos    5    0.5   2   2      {s2p ntail vss}
+    M8    nmos    5    0.5   2   2      {s2n ntail vss}
     M9    pmos    120  1     12  2      {outp cmc vdd}
     M10   pmos    120  1     12  2      {outn cmc vdd}
     R1    rppd    1    7.5   1   1      {s1p s1n}
@@ -39,9 +39,9 @@ set cmfb_devices {
     R1    rhigh   0.5  1360  1   16     {outp mid}
     R2    rhigh   0.5  1360  1   16     {outn mid}
     R3    rppd    0.5  148   1   2      {pdb hold_ramp}
-    R4    rppd    0.5  370   1   5      {pdb sense_ramp}
-    C1    cmim    5.2  5.2   1   1      {outp mid}
-    C2    cmim    5.2  5.2   1   1      {outn mid}
+    R4    rppd    0.5  340   1   5      {pdb sense_ramp}
+    C1    cmim    3.3  3.3   1   1      {outp mid}
+    C2    cmim    3.3  3.3   1   1      {outn mid}
     C3    cmim    15   15    1   1      {outp cmc}
     C4    cmim    15   15    1   1      {outn cmc}
     C7    cmim    25.8 25.8  1   1      {hold_ramp vss}
@@ -69,7 +69,7 @@ set cmfb_devices {
     M9    pmos    1    0.5   1   1      {hold_stack hold_ramp vdd}
     M25   pmos    1    0.3   1   1      {hold pd hold_stack}
     M11   pmos    0.5  0.13  1   1      {holdb hold vdd}
-    M13   pmos    1.1  0.5   1   1      {sense sense_ramp vdd}
+    M13   pmos    4    0.13  1   1      {sense sense_ramp vdd}
     M15   pmos    1    0.13  1   1      {sense_stack sense vdd}
     M27   pmos    1    0.13  1   1      {senseb rst sense_stack}
     M29   pmos    0.5  0.13  1   1      {sense_on senseb vdd}
@@ -88,6 +88,13 @@ set cmfb_rows {
 }
 
 set cmfb_ports {outp vss outn vdd vcm cmc nbias pd rst}
+
+# Column order of the cmfb. The sense midpoint is a 1 Mohm node, and a few fF from the wake
+# ramps hold the outputs' common mode off for a microsecond after the sense window closes, so
+# its column and tracks go between the two outputs, with vcm next. sense_ramp comes before
+# vss, so that under the resistor row the vss track lies between it and the inner terminals
+# of the sense resistors.
+set cmfb_columns {outp mid outn nbias hold_ramp sense_ramp vss vdd vcm cmc pd rst}
 
 # routing pitches (um)
 set gap 1.0
@@ -265,7 +272,7 @@ proc pack {intervals} {
     return [list $result [llength $ends]]
 }
 
-proc draw_cell {cell_name devices rows ports} {
+proc draw_cell {cell_name devices rows ports {first {}}} {
     global gap ring_margin track_pitch track_width column_pitch column_width stub_width
 
     set units [expand $devices]
@@ -365,7 +372,7 @@ proc draw_cell {cell_name devices rows ports} {
     }
     set columns {}
     set k 0
-    foreach net [concat $ports [lsort [dict keys $channels]]] {
+    foreach net [concat $first $ports [lsort [dict keys $channels]]] {
         if {[dict exists $columns $net]} continue
         if {$net in $ports || [llength [lsort -unique [dict get $channels $net]]] > 1} {
             dict set columns $net [expr {0.5 + $k * $column_pitch}]
@@ -542,6 +549,6 @@ proc draw_cell {cell_name devices rows ports} {
 }
 
 draw_cell ota $ota_devices $ota_rows $ota_ports
-draw_cell cmfb $cmfb_devices $cmfb_rows $cmfb_ports
+draw_cell cmfb $cmfb_devices $cmfb_rows $cmfb_ports $cmfb_columns
 
 quit -noprompt

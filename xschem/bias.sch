@@ -103,7 +103,7 @@ C {lab_pin.sym} 420 370 0 0 {name=l_MSW1_d sig_type=std_logic lab=ibias_stack}
 C {lab_pin.sym} 380 400 0 0 {name=l_MSW1_g sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 420 430 0 0 {name=l_MSW1_s sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 400 0 0 {name=l_MSW1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSW4 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="isolates iref in pd, wide so m4 keeps its drain voltage"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MSW4 w=480u l=0.45u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X comment="isolates iref in pd, thick oxide for its leakage, wide so m4 keeps its drain voltage"}
 C {lab_pin.sym} 620 370 0 0 {name=l_MSW4_d sig_type=std_logic lab=iref}
 C {lab_pin.sym} 580 400 0 0 {name=l_MSW4_g sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 620 430 0 0 {name=l_MSW4_s sig_type=std_logic lab=iref_sink}

@@ -19,10 +19,10 @@ C {lab_pin.sym} 0 30 0 0 {name=l_R1_m sig_type=std_logic lab=mid}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R2 w=0.5u l=1360u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, light load on the node"}
 C {lab_pin.sym} 200 -30 0 0 {name=l_R2_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 30 0 0 {name=l_R2_m sig_type=std_logic lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X comment="sense bypass, loop zero"}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X comment="sense bypass, loop zero; the drawn mid column adds about 27 fF to outp"}
 C {lab_pin.sym} 400 -30 0 0 {name=l_C1_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 30 0 0 {name=l_C1_m sig_type=std_logic lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X comment="sense bypass, loop zero"}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X comment="sense bypass, loop zero; the drawn mid column adds about 29 fF to outn"}
 C {lab_pin.sym} 600 -30 0 0 {name=l_C2_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 30 0 0 {name=l_C2_m sig_type=std_logic lab=mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="error pair, sense side"}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1200 230 0 0 {name=l_R3_m sig_type=std_logic lab=hold_ramp}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C7 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X comment="diode window delay"}
 C {lab_pin.sym} 1400 170 0 0 {name=l_C7_p sig_type=std_logic lab=hold_ramp}
 C {lab_pin.sym} 1400 230 0 0 {name=l_C7_m sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R4 w=0.5u l=370u model=rppd body=vss spiceprefix=X b=0 m=1 comment="sense window delay"}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R4 w=0.5u l=340u model=rppd body=vss spiceprefix=X b=0 m=1 comment="sense window delay, 150 to 180 ns over the corners with M13"}
 C {lab_pin.sym} 0 370 0 0 {name=l_R4_p sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 0 430 0 0 {name=l_R4_m sig_type=std_logic lab=sense_ramp}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C8 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X comment="sense window delay"}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1420 370 0 0 {name=l_M12_d sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 1380 400 0 0 {name=l_M12_g sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1420 430 0 0 {name=l_M12_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l_M12_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 w=1.1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="slow input, keeps the threshold against M14"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="strong against M14, so the threshold sits near vdd - Vthp, which ends the window late at fast and early at slow"}
 C {lab_pin.sym} 20 630 0 0 {name=l_M13_d sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 600 0 0 {name=l_M13_g sig_type=std_logic lab=sense_ramp}
 C {lab_pin.sym} 20 570 0 0 {name=l_M13_s sig_type=std_logic lab=vdd}

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=strobe}
+C {ipin.sym} -400 -80 0 0 {name=p9 lab=pd}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=out}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
@@ -33,7 +34,7 @@ spiceprefix=X
 comment="stacked to cut pd leakage"}
 C {lab_pin.sym} 20 770 2 0 {name=l5 lab=tail_stack}
 C {lab_pin.sym} -20 800 0 0 {name=l6 lab=nbias}
-C {lab_pin.sym} 20 830 2 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 830 2 0 {name=l7 lab=tail_off}
 C {lab_pin.sym} 20 800 2 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MINP
 l=2.5u
@@ -103,7 +104,7 @@ spiceprefix=X
 comment="stacked to cut pd leakage"}
 C {lab_pin.sym} 540 970 2 0 {name=l25 lab=tail2_stack}
 C {lab_pin.sym} 500 1000 0 0 {name=l26 lab=nbias}
-C {lab_pin.sym} 540 1030 2 0 {name=l27 lab=vss}
+C {lab_pin.sym} 540 1030 2 0 {name=l27 lab=tail2_off}
 C {lab_pin.sym} 540 1000 2 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MMIDP
 l=1.25u
@@ -163,14 +164,14 @@ value=2f
 comment="wire load estimate"}
 C {lab_pin.sym} 0 -30 0 0 {name=l43 lab=mid_n}
 C {lab_pin.sym} 0 30 2 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=MCLK
-l=0.13u
-w=4u
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 800 0 0 {name=MCLK
+l=0.45u
+w=8u
 ng=2
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
-comment="fast evaluate switch"}
+comment="thick oxide, off in pd"}
 C {lab_pin.sym} 800 770 2 0 {name=l45 lab=sa_tail}
 C {lab_pin.sym} 760 800 0 0 {name=l46 lab=clock}
 C {lab_pin.sym} 800 830 2 0 {name=l47 lab=vss}
@@ -344,25 +345,25 @@ C {lab_pin.sym} 2320 400 0 0 {name=l102 lab=latch_p}
 C {lab_pin.sym} 2360 430 2 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2360 400 2 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 0 0 0 {name=MHP1
-l=0.13u
+l=0.3u
 w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-comment="series pair of the nor"}
+comment="series pair of the nor, long for pd leakage"}
 C {lab_pin.sym} 2880 -30 2 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 2840 0 0 0 {name=l106 lab=clear}
 C {lab_pin.sym} 2880 30 2 0 {name=l107 lab=nor_p}
 C {lab_pin.sym} 2880 0 2 0 {name=l108 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 200 0 0 {name=MHP2
-l=0.13u
+l=0.3u
 w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-comment="series pair of the nor"}
+comment="series pair of the nor, long for pd leakage"}
 C {lab_pin.sym} 2880 170 2 0 {name=l109 lab=nor_p}
 C {lab_pin.sym} 2840 200 0 0 {name=l110 lab=hold_n}
 C {lab_pin.sym} 2880 230 2 0 {name=l111 lab=hold_p}
@@ -392,25 +393,25 @@ C {lab_pin.sym} 3100 400 0 0 {name=l118 lab=hold_n}
 C {lab_pin.sym} 3140 430 2 0 {name=l119 lab=vss}
 C {lab_pin.sym} 3140 400 2 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3380 0 0 0 {name=MHP3
-l=0.13u
+l=0.3u
 w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-comment="series pair of the nor"}
+comment="series pair of the nor, long for pd leakage"}
 C {lab_pin.sym} 3400 -30 2 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 3360 0 0 0 {name=l122 lab=set}
 C {lab_pin.sym} 3400 30 2 0 {name=l123 lab=nor_n}
 C {lab_pin.sym} 3400 0 2 0 {name=l124 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3380 200 0 0 {name=MHP4
-l=0.13u
+l=0.3u
 w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-comment="series pair of the nor"}
+comment="series pair of the nor, long for pd leakage"}
 C {lab_pin.sym} 3400 170 2 0 {name=l125 lab=nor_n}
 C {lab_pin.sym} 3360 200 0 0 {name=l126 lab=hold_p}
 C {lab_pin.sym} 3400 230 2 0 {name=l127 lab=hold_n}
@@ -440,20 +441,20 @@ C {lab_pin.sym} 3620 400 0 0 {name=l134 lab=hold_p}
 C {lab_pin.sym} 3660 430 2 0 {name=l135 lab=vss}
 C {lab_pin.sym} 3660 400 2 0 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4160 200 0 0 {name=MOUTP
-l=0.13u
+l=0.3u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-comment="drives the logic input"}
+comment="drives the logic input, long for pd leakage"}
 C {lab_pin.sym} 4180 170 2 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 4140 200 0 0 {name=l138 lab=hold_n}
 C {lab_pin.sym} 4180 230 2 0 {name=l139 lab=out}
 C {lab_pin.sym} 4180 200 2 0 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4160 400 0 0 {name=MOUTN
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -464,7 +465,7 @@ C {lab_pin.sym} 4140 400 0 0 {name=l142 lab=hold_n}
 C {lab_pin.sym} 4180 430 2 0 {name=l143 lab=vss}
 C {lab_pin.sym} 4180 400 2 0 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4420 200 0 0 {name=MDUMP
-l=0.13u
+l=0.3u
 w=2u
 ng=1
 m=1
@@ -477,7 +478,7 @@ C {lab_pin.sym} 4440 230 2 0 {name=l147 lab=dummy}
 C {lab_pin.sym} 4440 200 2 0 {name=l148 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4420 400 0 0 {name=MDUMN
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -556,13 +557,13 @@ comment="0.49 pf, 39 ns with rdly"}
 C {lab_pin.sym} 260 1370 0 0 {name=l_CDLY_p lab=ramp}
 C {lab_pin.sym} 260 1430 2 0 {name=l_CDLY_m lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MLP
-l=0.13u
+l=0.3u
 w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-comment="logic, minimum"}
+comment="long for pd leakage"}
 C {lab_pin.sym} 540 1170 2 0 {name=l_MLP_t lab=vdd}
 C {lab_pin.sym} 500 1200 0 0 {name=l_MLP_g lab=ramp}
 C {lab_pin.sym} 540 1230 2 0 {name=l_MLP_b lab=late}
@@ -628,13 +629,13 @@ C {lab_pin.sym} 1020 1400 0 0 {name=l_MNA2_g lab=late}
 C {lab_pin.sym} 1060 1430 2 0 {name=l_MNA2_b lab=vss}
 C {lab_pin.sym} 1060 1400 2 0 {name=l_MNA2_w lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MCP
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-comment="drives five latch gates"}
+comment="drives five latch gates, long for pd leakage"}
 C {lab_pin.sym} 1320 1170 2 0 {name=l_MCP_t lab=vdd}
 C {lab_pin.sym} 1280 1200 0 0 {name=l_MCP_g lab=clock_b}
 C {lab_pin.sym} 1320 1230 2 0 {name=l_MCP_b lab=clock}
@@ -675,5 +676,54 @@ C {lab_pin.sym} 2220 1170 2 0 {name=l_MRAMP_t lab=vdd}
 C {lab_pin.sym} 2180 1200 0 0 {name=l_MRAMP_g lab=strobe}
 C {lab_pin.sym} 2220 1230 2 0 {name=l_MRAMP_b lab=ramp}
 C {lab_pin.sym} 2220 1200 2 0 {name=l_MRAMP_w lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MTAILSW
+l=0.45u
+w=28u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+comment="thick oxide, off in pd, 6 mv drop at tt"}
+C {lab_pin.sym} 20 970 2 0 {name=l_MTAILSW_d lab=tail_off}
+C {lab_pin.sym} -20 1000 0 0 {name=l_MTAILSW_g lab=biased}
+C {lab_pin.sym} 20 1030 2 0 {name=l_MTAILSW_s lab=vss}
+C {lab_pin.sym} 20 1000 2 0 {name=l_MTAILSW_b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=MTAIL2SW
+l=0.45u
+w=14u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+comment="thick oxide, off in pd"}
+C {lab_pin.sym} 540 1570 2 0 {name=l_MTAIL2SW_d lab=tail2_off}
+C {lab_pin.sym} 500 1600 0 0 {name=l_MTAIL2SW_g lab=biased}
+C {lab_pin.sym} 540 1630 2 0 {name=l_MTAIL2SW_s lab=vss}
+C {lab_pin.sym} 540 1600 2 0 {name=l_MTAIL2SW_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 1200 0 0 {name=MBIASP
+l=0.3u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+comment="long for pd leakage"}
+C {lab_pin.sym} 2880 1170 2 0 {name=l_MBIASP_s lab=vdd}
+C {lab_pin.sym} 2840 1200 0 0 {name=l_MBIASP_g lab=pd}
+C {lab_pin.sym} 2880 1230 2 0 {name=l_MBIASP_d lab=biased}
+C {lab_pin.sym} 2880 1200 2 0 {name=l_MBIASP_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 1400 0 0 {name=MBIASN
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+comment="logic, minimum"}
+C {lab_pin.sym} 2880 1370 2 0 {name=l_MBIASN_d lab=biased}
+C {lab_pin.sym} 2840 1400 0 0 {name=l_MBIASN_g lab=pd}
+C {lab_pin.sym} 2880 1430 2 0 {name=l_MBIASN_s lab=vss}
+C {lab_pin.sym} 2880 1400 2 0 {name=l_MBIASN_b lab=vss}
 T {the latch clock rises about 27 ns after strobe, so the preamplifier has settled on the held input.
 it falls with strobe, and mramp returns the ramp to vdd while strobe is low.} 0 1080 0 0 0.3 0.3 {}
+T {pd opens the thick-oxide tail switches through the inverter mbiasp and mbiasn.} 2600 1000 0 0 0.3 0.3 {}

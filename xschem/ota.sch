@@ -31,12 +31,12 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=cmc}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=ntail}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="main pair, sets third order null"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=10u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="main pair, sets third order null, two fingers as drawn"}
 C {lab_pin.sym} 20 -30 0 0 {name=l_M1_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l_M1_s sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 20 0 0 0 {name=l_M1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="main pair, sets third order null"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 w=10u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="main pair, sets third order null, two fingers as drawn"}
 C {lab_pin.sym} 220 -30 0 0 {name=l_M2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 0 0 0 {name=l_M2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 30 0 0 {name=l_M2_s sig_type=std_logic lab=s1n}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 820 -30 0 0 {name=l_M4_d sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 780 0 0 0 {name=l_M4_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 820 30 0 0 {name=l_M4_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l_M4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M5 w=7u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux pair, cancels main third order"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M5 w=7u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux pair, cancels main third order, two fingers as drawn"}
 C {lab_pin.sym} 1020 -30 0 0 {name=l_M5_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 980 0 0 0 {name=l_M5_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1020 30 0 0 {name=l_M5_s sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 1020 0 0 0 {name=l_M5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M6 w=7u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux pair, cancels main third order"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M6 w=7u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux pair, cancels main third order, two fingers as drawn"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l_M6_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 0 0 0 {name=l_M6_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1220 30 0 0 {name=l_M6_s sig_type=std_logic lab=s2n}
@@ -67,12 +67,12 @@ C {lab_pin.sym} 1220 0 0 0 {name=l_M6_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1 comment="aux degeneration, trims the null"}
 C {lab_pin.sym} 1400 -30 0 0 {name=l_R2_p sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 1400 30 0 0 {name=l_R2_m sig_type=std_logic lab=s2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1 unit"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1.25 units, set for the third-order null with two-finger pairs"}
 C {lab_pin.sym} 20 170 0 0 {name=l_M7_d sig_type=std_logic lab=s2p}
 C {lab_pin.sym} -20 200 0 0 {name=l_M7_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 20 230 0 0 {name=l_M7_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l_M7_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M8 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1 unit"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M8 w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1.25 units, set for the third-order null with two-finger pairs"}
 C {lab_pin.sym} 220 170 0 0 {name=l_M8_d sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 180 200 0 0 {name=l_M8_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 220 230 0 0 {name=l_M8_s sig_type=std_logic lab=vss}

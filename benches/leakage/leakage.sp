@@ -28,17 +28,20 @@ rrefn refn_src refn 1k
 cloadp outp 0 250f
 cloadn outn 0 250f
 
-* the analog core as faiquad_core wires it, the controller's outputs at their held levels
+* the analog core as faiquad_core wires it, the controller's outputs at their held levels: the
+* cleared search holds rst_int high, chop and strobe low
 xbias ibias ntail vcm nbias iref pd vbias 0 bias
 xdac code0 code1 code2 code3 code4 code5 code6 code7 iref ntail pd vdac 0 dac
 xfilter inp inn outp outn vcm ntail nbias pd vfilter 0 filter
-xreplica refp refn vcm 0 0 0 ia ib oa ob cp cn vreplica 0 replica
-xotar ia ib oa ob cmcr ntail votar 0 ota
-xcmfbr oa ob vcm cmcr nbias pd 0 vcmfbr 0 cmfb
-xcomparator cp cn 0 cmp nbias vcomparator 0 comparator
+xreplica refp refn vcm rst_int 0 0 ia ib oa ob cp cn vreplica 0 replica
+xotar ia ib oa ob cmcr ntail votar_switched 0 ota
+xotarswitch pd votar_switched votar 0 supply_switch fingers=100
+xcmfbr oa ob vcm cmcr nbias pd rst_int vcmfbr 0 cmfb
+xcomparator cp cn 0 pd cmp nbias vcomparator 0 comparator
 cwntail ntail 0 30f
 cwnbias nbias 0 20f
 cwvcm vcm 0 30f
+vrstint rst_int 0 {vdd}
 
 vcode0 code0 0 {vdd*codebit0}
 vcode1 code1 0 {vdd*codebit1}

@@ -31,7 +31,7 @@ rinn inn_src inn 100
 cinp inp 0 3.75p
 cinn inn 0 3.75p
 vstrobe strobe 0 pwl(0 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0 250n 0 250.1n {vdd} 300n {vdd})
-xcomparator inp inn strobe out nbias vdd 0 comparator
+xcomparator inp inn strobe 0 out nbias vdd 0 comparator
 cout out 0 5f
 .ic v(xcomparator.hold_p)=0 v(xcomparator.hold_n)={vdd}
 

@@ -1,6 +1,7 @@
 faiquad duty_cycle: replica held value at a fixed code, with and without an offset planted at the replica ota's input
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/tuner.spice
+.include $ROOT/spice/supply_switch.spice
 
 .param duty=0.5 planted=20m
 * code 67, where the search ends at tt
@@ -10,9 +11,10 @@ faiquad duty_cycle: replica held value at a fixed code, with and without an offs
 .subckt tuner_planted refp refn vcm rst_int chop strobe ntail nbias pd cmp vdd vss
 xreplica refp refn vcm rst_int chop strobe ia ib oa ob cp cn vdd vss replica
 vplanted ia ia_ota {planted}
-xota ia_ota ib oa ob cmc ntail vdd vss ota
+xota ia_ota ib oa ob cmc ntail vdda vss ota
+xswitch pd vdda vdd vss supply_switch fingers=100
 xcmfb oa ob vcm cmc nbias pd rst_int vdd vss cmfb
-xcomparator cp cn strobe cmp nbias vdd vss comparator
+xcomparator cp cn strobe pd cmp nbias vdd vss comparator
 .ends tuner_planted
 
 * supply, bias source and reference as on the board, with a reference for each tuner
@@ -56,10 +58,12 @@ vpd pd 0 0
 rclk clk_src clk 100
 rrstn rst_n_src rst_n 100
 ren en_src en 100
+* the otas' switched supplies start near vdd, as in chip.spice
+.nodeset v(xclean.vdda)={vdd-0.05} v(xplanted.vdda)={vdd-0.05}
 .ic v(xclean.xcomparator.hold_p)=0 v(xclean.xcomparator.hold_n)={vdd}
 .ic v(xplanted.xcomparator.hold_p)=0 v(xplanted.xcomparator.hold_n)={vdd}
 
-.tran 0.1n 1.75u
+.tran 0.1n 2.2u
 .control
 save v(vdd) v(strobe) v(xclean.xreplica.xp) v(xclean.xreplica.xn) v(xplanted.xreplica.xp) v(xplanted.xreplica.xn)
 set wr_singlescale
