@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout reduced test plots clean
 
-all: netlist ctrl
+all: netlist reduced ctrl
 	signoff sim signoff/faiquad.toml function --corner tt
 
 include mk/ctrl.mk
@@ -22,7 +22,7 @@ include mk/crossings.mk
 include mk/leakage.mk
 include mk/records.mk
 
-test: netlist layout ctrl ctrl-gates
+test: netlist layout reduced ctrl ctrl-gates
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -42,7 +42,7 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(LAYOUTS)
 
-# extracted netlists for simulation, used by the recorded whole-chip run on the drawn cells
+# extracted netlists of the drawn cells, which every ota and cmfb of the filter and tuner simulates
 reduced: $(REDUCED)
 
 # one magic run draws both cells; stale files go first, so a failed run leaves none

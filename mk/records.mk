@@ -11,7 +11,7 @@ records: record-calibrated-mismatch record-code-extremes record-hd3-slow-hot rec
 records: record-duty-cycle record-comparator-offset
 
 # calibrated cutoff over the ten mismatch samples at slow and at fast
-record-calibrated-mismatch: netlist ctrl
+record-calibrated-mismatch: netlist reduced ctrl
 	@mkdir -p build/records
 	signoff sim signoff/faiquad.toml calibrated --corner slow,fast --samples 10 -j $(RECORD_JOBS) \
 	  --out build/records/calibrated_mismatch 2>&1 | tee build/records/calibrated_mismatch.txt
@@ -19,17 +19,17 @@ record-calibrated-mismatch: netlist ctrl
 # the codes near the ends of the range, without mismatch
 record-code-extremes: record-code-extremes-slow record-code-extremes-fast
 
-record-code-extremes-slow: netlist ctrl
+record-code-extremes-slow: netlist reduced ctrl
 	@mkdir -p build/records
 	signoff sim signoff/faiquad.toml calibrated --corner slow --at temp=85 --samples 0 \
 	  --out build/records/code_extremes_slow 2>&1 | tee build/records/code_extremes_slow.txt
 
-record-code-extremes-fast: netlist ctrl
+record-code-extremes-fast: netlist reduced ctrl
 	@mkdir -p build/records
 	signoff sim signoff/faiquad.toml calibrated --corner fast --at temp=-40 --samples 0 \
 	  --out build/records/code_extremes_fast 2>&1 | tee build/records/code_extremes_fast.txt
 
-record-hd3-slow-hot: netlist ctrl
+record-hd3-slow-hot: netlist reduced ctrl
 	@mkdir -p build/records
 	signoff sim signoff/faiquad.toml hd3 --corner slow --at temp=85 \
 	  --out build/records/hd3_slow_hot 2>&1 | tee build/records/hd3_slow_hot.txt
