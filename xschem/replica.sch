@@ -350,10 +350,10 @@ C {lab_pin.sym} 620 1570 0 0 {name=l_MRHP_s sig_type=std_logic lab=refp}
 C {lab_pin.sym} 580 1600 0 0 {name=l_MRHP_g sig_type=std_logic lab=rst_int}
 C {lab_pin.sym} 620 1630 0 0 {name=l_MRHP_d sig_type=std_logic lab=rn}
 C {lab_pin.sym} 620 1600 0 0 {name=l_MRHP_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CR1 w=62.8u l=62.8u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, trimmed to centre tt, slow and fast"}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CR1 w=62u l=62u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, trimmed to centre tt, slow and fast"}
 C {lab_pin.sym} 800 1570 0 0 {name=l_CR1_p sig_type=std_logic lab=xp}
 C {lab_pin.sym} 800 1630 0 0 {name=l_CR1_m sig_type=std_logic lab=xn}
-C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CR2 w=62.8u l=62.8u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, flipped plates"}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CR2 w=62u l=62u model=cap_cmim spiceprefix=X m=1 comment="half of c_rep, flipped plates"}
 C {lab_pin.sym} 1000 1570 0 0 {name=l_CR2_p sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1000 1630 0 0 {name=l_CR2_m sig_type=std_logic lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CSP1 w=22.4u l=22.4u model=cap_cmim spiceprefix=X m=1 comment="signal coupling, one of four"}
