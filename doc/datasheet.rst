@@ -9,8 +9,9 @@ Every transconductor is a double differential pair, and one 8-bit current DAC sc
 A successive-approximation search sets the DAC at enable from a replica integrator, and the code
 is held through power-down.
 
-Every figure below comes from the schematic (no layout is drawn yet) in ngspice, from the run
-named with it. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast
+Every figure below comes from ngspice, from the run named with it. The OTA and the CMFB are
+drawn, and the filter and the tuner simulate their extracted netlists; the other blocks are
+simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast
 (ff, 1.32 V, 85 C, bcs passives).
 
 Pins
@@ -69,13 +70,14 @@ Operation
 
 After rst_n the controller holds the reset code 72 with done low, and the analog is powered
 down. A rising en releases the analog two clock edges later. After six start-up cycles the search
-runs eight bits from the MSB, three clock cycles a bit. In the reset cycle the trial code is put on
-the DAC and the replica capacitor is cleared. In the integrate cycle the replica OTA integrates a
-third of the reference onto C_rep for exactly one period, and its input and output connections
-are swapped at the falling clock edge, so the OTA's offset charge cancels. In the decide cycle the
-replica holds its output while strobe is high, and the comparator judges it against the reference
-through a capacitor ratio. A high cmp means that Gm is too high, and the trial bit is cleared.
-done rises 30 cycles after en, with the final code.
+runs eight bits from the MSB, four clock cycles a bit. In the reset cycle the trial code is put on
+the DAC and the replica capacitor is cleared. In the two integrate cycles the replica OTA
+integrates a part of the reference onto C_rep for exactly two periods, and its input and output
+connections are swapped at the rising clock edge between them, so the OTA's offset charge
+cancels whatever the clock's duty cycle. In the decide cycle the replica holds its output while
+strobe is high, and the comparator judges it against the reference through a capacitor ratio. A
+high cmp means that Gm is too high, and the trial bit is cleared. done rises 38 cycles after en,
+with the final code.
 
 While pd is high, the analog is off and the code and done are held, whether clk runs or stops. pd
 reaches the analog directly, without a clock edge. A search interrupted by pd or by a low en
@@ -89,13 +91,15 @@ Performance
 The rows of the specification, each at its corners, are tabulated in the project's README with
 the run that made them. The main departures from the specification at this stage are these:
 
-- At the highest code the cutoff reaches only 8.45 MHz at slow and 85 C, 9.27 MHz at slow and
-  -40 C and 9.19 MHz at tt and 85 C, against 10.5 MHz. Above about code 120 the OTA's gain falls
-  to 12 to 15 dB and its loads lose headroom, so the cutoff stops rising.
-- Power-down draws 2.72 uA at fast, against 1 uA. Most of it is the leakage of the controller's
-  kit cells.
+- At the highest code the cutoff stays below 10.5 MHz at slow and at tt and 85 C. Above about
+  code 120 the OTA's gain falls to 12 to 15 dB and its loads lose headroom, so the cutoff stops
+  rising.
+- Power-down draws about 2 uA at fast, against 1 uA. Most of it is the leakage of the
+  controller's kit cells, and the analog part draws 295 nA.
 - The OTA's DC gain is 12 to 23 dB, against the 34 dB that its budget asks. The filter
-  capacitors are drawn for that gain at code 72 and tt, so the passband gain is about -2 dB.
+  capacitors are drawn for the shape at the three corners' calibrated codes, and the passband
+  gain is about -2 dB.
+- Wake from power-down at slow takes longer than 300 ns on the drawn cells.
 
 Curves
 ------

@@ -108,6 +108,20 @@ DC gain
 
    The first cut keeps 12 to 23 dB, and ota_gain stays in the pending list.
 
+Two-finger pairs detune the third-order null
+   The layout draws each input pair device as two units of one finger, for common centroid, and
+   the extracted OTA therefore has two 5 um fingers where the schematic had one of 10 um. On the
+   extracted cells hd3 read -49.8 dBc at tt, and the schematic with ng = 2 on M1, M2, M5 and M6
+   read -49.1 dBc, against -57.1 dBc with ng = 1 (hd3 testbench, tt, schematic). The narrower
+   fingers change the two pairs' transconductance by different amounts, which moves the third-order
+   null. The schematic now gives the drawn finger counts, and the auxiliary tails were swept at
+   tt: 3.5, 4, 4.5, 5 and 5.5 um gave -44.8, -49.1, -56.2, -71.8 and -60.5 dBc, and an auxiliary
+   pair of 6 or 8 um with 4 um tails gave -51.6 and -47.6 dBc. The tails are now 5 um wide, and
+   the search in that testbench ended at code 80 instead of 67 at tt, because the larger auxiliary
+   current takes back more of the main pair's transconductance. hd3 then read -70.9 dBc at tt,
+   -54.7 dBc at slow and -69.8 dBc at fast on the extracted cells (codes 82, 140 and 47, with the
+   stored-offset comparator of that time).
+
 Filter capacitors for the shape over corners
    The capacitors were first drawn for the ideal Q at tt and code 72 with the OTA's finite gain,
    which put section B at a ratio for Q = 1.81, and the calibrated response's shape error read
@@ -127,6 +141,14 @@ Filter capacitors for the shape over corners
    0.50 and 2.2                    0.52 dB    0.19 dB    0.79 dB
    0.48 and 2.0                    0.23 dB    0.39 dB    0.40 dB
    ==============================  =========  =========  =========
+
+   On the drawn OTA and CMFB, with the two-finger pairs and 5 um auxiliary tails, the same ratios
+   read 0.30 and 0.53 dB at tt and fast, and the calibrated cutoff sat 1 to 4 % low (9.89, 9.59
+   and 9.55 MHz at codes 82, 140 and 47). The ratios were swept again at those codes in an .ac of
+   the core at a fixed code (extracted OTA and CMFB), with section A's ratio scaled by 0.9 to 1.0,
+   section B's by 0.92 to 1.16 and every capacitor by 0.92. Section A at 0.9 gave 0.10, 0.67 and
+   0.17 dB, and the drawn set of 0.457 and 1.84 (A at 0.95 and B at 0.92 of the earlier ratios)
+   gave 0.17, 0.45 and 0.34 dB at tt, slow and fast.
 
 CMFB
 ----
@@ -176,6 +198,14 @@ Power-down leakage of the CMFB
    window at slow, where the PMOS halves barely conduct. In the startup testbench the wake time moved from
    167, 198 and 252 ns to 207, 248 and 173 ns at tt, slow and fast.
 
+Sense window too short at fast
+   The inverter on sense_ramp switched near the NMOS threshold, so the sense window ended 105, 141
+   and 188 ns after pd fell at fast, tt and slow. At fast the common mode was still settling when
+   sensing returned to the resistors, and it dipped 13 mV and recovered over about 500 ns.
+   wake_time read 285 ns at fast and 270 ns at slow on the schematics and 310 ns at fast on the
+   extracted cells. M13 is now 4u/0.13u, which puts the threshold near vdd - Vthp, and R4 is
+   340 um. The window then ends 152, 166 and 177 ns after pd falls at fast, tt and slow.
+
 Bias
 ----
 
@@ -224,29 +254,58 @@ Power-down current by branch
    The branches below were measured with pd high from the leaked operating point, each block
    on its own supply, averaged over 100 ns of transient, at ff, 1.32 V, 85 C and code 36 on the
    schematic (``make leakage``, which writes every device above 0.5 nA to
-   build/records/leakage.txt). The OTA, comparator and replica are as in the first circuit.
+   build/records/leakage.txt). The first column is the first circuit, the second the circuit
+   before the supply switch of the OTAs, and the third the present one.
 
-   ============================================================  ========  ========
-   branch                                                        first     now
-   ============================================================  ========  ========
-   bias: pgate pull-up M11 through M7 (now MSW7 in series)        67 nA     13 nA
-   bias: follower M13 over tail replica M14 (now MSW13)           30 nA     2.5 nA
-   bias: ibias switch M1 into the nbias clamp M3 (now MSW1)       11 nA     5.6 nA
-   bias: pd inverter M5                                           2.5 nA    0.5 nA
-   bias, whole block                                              110 nA    23 nA
-   dac: iref sink M4, fed by the sources' gate current (MSW4)     17 nA     7.1 nA
-   dac: steering switches into ntail (MCLR) and ground            16 nA     16 nA
-   dac, whole block                                               48 nA     38 nA
-   cmfb: error pair and tail, M2 and M3 (now M31)                 20 nA     2.5 nA
-   cmfb: diode-window PMOS M18 and M20                            27 nA     6.2 nA
-   cmfb: diode-window NMOS M17 and M19                            7.0 nA    7.0 nA
-   cmfb, one block                                                76 nA     25 nA
-   cmfb, five blocks                                              380 nA    126 nA
-   ota, one block                                                 34 nA     34 nA
-   comparator                                                     119 nA    116 nA
-   replica                                                        27 nA     27 nA
-   analog total                                                   995 nA    643 nA
-   ============================================================  ========  ========
+   ============================================================  ========  ========  ========
+   branch                                                        first     before    now
+   ============================================================  ========  ========  ========
+   bias: pgate pull-up M11 through M7 (now MSW7 in series)        67 nA     13 nA     13 nA
+   bias: follower M13 over tail replica M14 (now MSW13)           30 nA     2.5 nA    2.5 nA
+   bias: ibias switch M1 into the nbias clamp M3 (now MSW1)       11 nA     5.6 nA    5.6 nA
+   bias: pd inverter M5                                           2.5 nA    0.5 nA    0.5 nA
+   bias, whole block                                              110 nA    23 nA     23 nA
+   dac: iref sink M4, fed by the sources' gate current (MSW4)     17 nA     7.1 nA    2.4 nA
+   dac: steering switches into ntail (MCLR) and ground            16 nA     16 nA     15 nA
+   dac, whole block                                               48 nA     38 nA     34 nA
+   cmfb: error pair and tail, M2 and M3 (now M31)                 20 nA     2.5 nA    2.5 nA
+   cmfb: diode-window PMOS M18 and M20                            27 nA     6.2 nA    6.2 nA
+   cmfb: diode-window NMOS M17 and M19                            7.0 nA    7.0 nA    7.5 nA
+   cmfb, one block                                                76 nA     25 nA     24 nA
+   ota, one block                                                 34 nA     34 nA     7.1 nA
+   filter: eight OTAs, four CMFBs and their supply switch         .         379 nA    167 nA
+   comparator                                                     119 nA    116 nA    14 nA
+   replica                                                        27 nA     27 nA     26 nA
+   analog total                                                   995 nA    643 nA    296 nA
+   ============================================================  ========  ========  ========
+
+   MSW4 is now a 480u/0.45u sg13_hv_nmos. At 160 um it moved vcm by -7.5 mV at slow and -40 C
+   (bias_startup testbench, vcm after the supply ramp, 0.6954 against 0.7030 V), and at 480 um
+   its drop is a third of that. The replica's figure is taken with rst_int high, as the cleared
+   controller holds it in power-down; with rst_int low it read 27 nA.
+
+Supply switch of the OTAs
+   Every OTA leaked 34 nA in power-down at ff, 1.32 V and 85 C, nine of them 306 nA, because
+   the two 120u/1u PMOS loads with gate and source at vdd carry about 0.13 nA/um at full drain
+   voltage, and the NMOS side below them leaks more. Shorter or narrower loads cannot help, as
+   subthreshold leakage follows W/L like the current they must carry. The OTAs now take vdd
+   through a thick-oxide header (spice/supply_switch.spice), 1000 um of sg13_hv_pmos at 0.45 um
+   for each OTA, which pd opens through a buffer of thick-oxide inverters. An sg13_hv_pmos leaks
+   about 9 pA/um there against 0.13 nA/um for the long sg13_lv loads and 27 nA/um for a short
+   sg13_lv switch of comparable conductance. In the leakage testbench the filter's eight OTAs and
+   four CMFBs fell from 379 to 167 nA and the replica OTA from 34 to 7.1 nA. A first size of
+   1250 um an OTA dropped about 6 mV at the calibrated code at slow, which moved the calibrated
+   cutoff at slow from 9.91 to 9.88 MHz and the cutoff at code 160 from 10.03 to 9.95 MHz at slow
+   and -40 C, with the wake time at tt unchanged at 196 ns (schematic). 1000 um leaks 2 nA less
+   an OTA and drops about 7 mV.
+
+Longer logic in the DAC
+   Lengthening the DAC's code logic to 0.5 um raised its power-down current from 38 to 141 nA,
+   because an sg13_lv NMOS at ff and 85 C leaks 1.0 nA at 0.6u/0.13u and 8.4 nA at 0.6u/0.5u (the
+   halo implant raises the threshold of the short device), while a PMOS falls from 1.6 nA at
+   0.3u/0.13u to 0.15 nA at 0.3u/0.5u. With the NMOS devices back at 0.13 um and the PMOS logic
+   at 0.5 um the DAC drew 38.3 nA, as before, because its current is set by the stack of current
+   sources and steering switches, not by the logic. The logic keeps its sizes.
 
 Second state of the vcm replica
    A block testbench of the first circuit once settled at vcm = 0.445 V. With its real loads
@@ -410,6 +469,39 @@ Nulling input, not adopted
    own pole lies above that bandwidth. This is not built, and the replica still chops at the
    falling clock edge.
 
+Chopping over two periods
+   The replica now integrates for two whole clock periods, and chop is swapped on the rising edge
+   between them, so every edge of the integration is a rising clock edge. A bit takes four
+   cycles and the search 38, and done rises 1.91 us after en at tt. With 20 mV planted at the
+   replica OTA's input, the decision moved by -1.343 % at 45, 50 and 55 % duty alike (make
+   record-duty-cycle, tt, schematic, before the supply switch and the stored comparator offset),
+   and by +1.380 % with -20 mV planted. With both in place it moved by -1.274 % at every duty. The residue no longer depends on the duty cycle but
+   follows the sign of the offset, against 0.3 %. The first period's offset charge droops for
+   one period longer than the second's: at T Go/C of 0.057 a period and an offset ramp of
+   11.7 mV a period this accounts for 0.64 mV of the 1.08 mV residue. Most of the rest is lost at
+   the swap, where the charge on the OTA output nodes is reversed against C_rep. A sequence of +,
+   -, -, + over four periods cancels both terms to first order but needs 54 cycles (2.7 us)
+   against the 2 us calibration time, and a swap delayed about 2 ns after the clock edge would
+   balance them at tt only. This is not fixed. The falling-edge chop and the nulling input above
+   are the two earlier attempts.
+
+C_rep for two periods
+   Doubling each half of C_rep to 55.4 um square moved the tt search to code 27 (8.50 MHz),
+   because about 3 pF of the effective C_rep comes from the switches, the OTA outputs and the
+   comparator coupling, which did not double. At 62.8 um square (11.8 pF drawn) the held value at
+   code 67 is 79.5 mV at tt. The calibrated testbench read 10.13 MHz at tt (code 70), 9.96 MHz at
+   slow (code 127) and 9.81 MHz at fast (code 40), and over 10 mismatch samples 9.63 to 10.35 MHz
+   at slow and 9.56 to 10.06 MHz at fast (schematic, before the supply switch). The droop per
+   period is half what it was, and the calibrated cutoff at fast rose from 9.62 to 9.81 MHz.
+   On the drawn cells, with the comparator's power-down switches, the tt search ended at code 85
+   and 10.29 MHz, so each half is now 62 um square.
+
+MSB trial at slow
+   In the mismatch run at slow, 8 of 11 searches ended at code 127, because the first trial at
+   code 128 decided high. The filter's cutoff is 9.962 MHz at code 127 and 9.965 MHz at code 128
+   there, so the DAC has no gap at that carry, and the calibrated cutoff barely moves. The first
+   trial after start-up probably reads high at slow. This is not investigated.
+
 Comparator
 ----------
 
@@ -449,6 +541,40 @@ Hold latch at its metastable point
    until the first strobe. Asymmetric sizing did not move it. Testbenches that start from the
    operating point set the latch with a nodeset, as a powered-up chip holds one state or the
    other.
+
+Offset stored in the reset phase, not adopted
+   The offset was 0.336 mV (1 sigma over 20 samples at tt) against 0.2 mV. The input pair alone
+   accounts for about 0.39 mV at the kit's 3.9 mV um, and a pair five times larger would add
+   gate capacitance to the replica's summing node, which already carries about 1.8 pF of it.
+   While rst_int is high the replica ties cp and cn to refn, so the comparator stored its
+   preamplifier offset then: the latch inputs were coupled to mid_p and mid_n through 54 fF
+   cap_cmim and switched to mid_p during reset. ``make record-comparator-offset`` read 0.148 mV
+   (1 sigma), with a mean of -0.028 mV (schematic, tt). With 0.49 pF storage capacitors the trip
+   had followed the previous decision by about 1 mV, because 50 ns of reset left 30 mV of the last
+   decision on the mid nodes, and 54 fF moved it by 0.007 mV at tt and 0.025 mV at slow. In the
+   whole chip on the drawn OTA and CMFB, however, the startup testbench at fast stopped at
+   1.511 us with a timestep too small on the supply, at the strobe's fall where the storage
+   switches close, and it stopped there with a maximum step of 20, 10 and 5 ns, with trtol=1, with
+   maxord=2 and without rshunt. With the storage removed and everything else kept it ran through.
+   The comparator therefore compares without a stored offset, and its offset stays open.
+
+Power-down leakage of the comparator
+   At ff, 1.32 V and 85 C the comparator leaked 116 nA. The two tail stacks of 1 um sg13_lv NMOS
+   took 38 and 30 nA, and the rest came from off 0.13 um PMOS devices in the clock, output, delay
+   and hold-latch inverters. A thick-oxide switch now sits at the foot of each tail, the evaluate
+   switch MCLK is a thick-oxide device, and the off PMOS devices are 0.3 um long. The latch clock
+   now rises 29.7 ns (tt) and 34.6 ns (slow) after strobe, against 27.3 and 35.7 ns before. The
+   tail switches were first driven from a node that a small NMOS stack on nbias pulled low
+   against a 0.15u/20u pull-up, so that no pd port was needed. In the whole chip that node left
+   the operating point at slow without a solution, so the comparator now takes pd as a port and
+   opens the switches through an inverter. ``make leakage`` then read 14.0 nA for the comparator.
+
+Floating latch inputs in the operating point
+   With the stored offset the latch inputs were held between resets by the 54 fF capacitors
+   alone, and the operating point of the whole chip at slow failed after gmin and source stepping.
+   With rshunt=1e12 in the testbench configurations, a 1 Tohm path from every node to ground, the
+   operating point converged. Without the stored offset the operating point at slow converges
+   with no such path (startup and hd3 testbenches), so the configurations do not carry it.
 
 Controller
 ----------
@@ -534,8 +660,9 @@ fast    103.6        78.9         139.8          92.2
 ======  ===========  ===========  =============  =============
 
 The extracted cells load each filter node with far more than the 3 fF estimates (on node X, three
-OTA outputs of about 37 fF each and a CMFB input of 60 to 70 fF on each side). The whole chip was
-run once on them (note below), and signoff/faiquad.toml still simulates the schematics.
+OTA outputs of about 37 fF each and a CMFB input of 60 to 70 fF on each side). Every OTA and CMFB
+of the filter and the tuner in signoff/faiquad.toml simulates the reduced extracted netlist of the
+drawn cells (``make reduced``).
 
 Floating resistor bodies and split devices
    Magic extracts the poly under each resistor's salicide block as a net of its own that only
@@ -557,9 +684,43 @@ Whole chip on the drawn cells
    cmfb_stability 70.6 degrees, cutoff_calibrated 9.69 to 10.15 MHz and 9.93 to 10.45 MHz over the
    mismatch samples, and bias_startup stopped at tt and -40 C with a timestep too small. At slow
    the filter's common mode reached 0.75 V 100 ns after pd fell, then sagged to 0.70 V near 500 ns
-   and came back over 1 us; on the schematics the same sag is 16 mV. The cause is not found, so
-   signoff/faiquad.toml simulates the schematics, and the drawn cells are judged by
-   signoff/ota_cmfb.toml alone.
+   and came back over 1 us; on the schematics the same sag is 16 mV. The cause is in the next
+   note. bias_startup did not stop at tt and -40 C again with the reduced netlists of
+   ``make reduced``.
+
+Common-mode sag after wake on the drawn CMFB
+   On the extracted cells the filter's common mode sagged by about 25 mV after the sense window
+   closed and took about 1 us to return, so wake_time read 894 ns at slow. The inner nets of the
+   CMFB had their Metal4 columns in alphabetical order, which put the sense midpoint mid beside
+   holdb and mirror and its Metal3 tracks beside those of hold_ramp and pdb. mid coupled 11.5 fF
+   to hold_ramp, 3.1 fF to sense_ramp and 8.8 fF each to pdb and holdb. Both ramps keep rising
+   after the sense window closes and put about 3 fC on mid, which reaches the outputs at once only
+   through the 40 fF bypass capacitors. The loop then held mid at vcm with the outputs low until
+   the charge leaked away through the 2 Mohm sense resistors. In a wake testbench of the analog
+   core at slow and code 123 the common mode settled within 10 mV in 968 ns on the extracted cells
+   and 89 ns on the schematics. With mid's coupling to the ramps and the logic moved to vss it
+   settled in 92 ns, and the schematic with only the extracted hold_ramp and sense_ramp coupling
+   added took 948 ns. The CMFB's columns now have an order of their own: mid runs between outp and
+   outn with nbias next, and sense_ramp comes before vss, so the vss track lies between it and the
+   inner terminals of the sense resistors. mid now couples 3.5 fF to the ramps and the logic and
+   27 and 29 fF to the outputs, which adds to the bypass, so C1 and C2 are now 3.3 um squares
+   instead of 5.2 um. An order with vcm beside outn coupled vcm 6.5 fF to every outn and cut the
+   vcm phase margin of the bias_startup testbench to 48.3 degrees at tt and -40 C.
+
+Wake at slow on the drawn cells
+   With the two-finger pairs, the 5 um auxiliary tails, the supply switch and the capacitors of
+   the drawn set, the startup testbench on the extracted cells read wake_time 231, 362 and 240 ns
+   at tt, slow and fast, against 300 (codes 85, 158 and 50). At slow the search ends about 20
+   codes higher than before, where the tails carry more current. A header driver four times as
+   strong left it at 339.6 ns against 339.2 ns with the comparator of that time, so the switch's
+   turn-on is not what sets it. The cause is not found, and wake_time at slow is pending.
+
+Resistor bodies in the reduced netlist
+   Each extracted resistor body couples most to vss, and the dummy resistors have vss at both
+   ends, so layout/reduce_extracted.py hands every body to a dummy and drops Magic's body
+   capacitance (371 fF in the CMFB). That is the right result, because the kit's rhigh and rppd
+   models carry their own body capacitance (64.6 fF at each end of a 1360 um rhigh at tt), and a
+   reducer that put the extracted body capacitance on the terminals would count it twice.
 
 Resistors missing from LVS
    Magic's GDS has no EXTBlock (111/0) on rppd and rhigh and no nSD (7/0) on rhigh, so the kit's

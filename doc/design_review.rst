@@ -287,13 +287,14 @@ reviewer with the requirements and the locked rows, by reading and short calcula
        with C_rep on the output one reset period stores 73 % of the offset. A run that only
        compares duty cycles misses a residue that does not depend on the duty cycle.
      - degrades cutoff_calibrated_mismatch, or blocks calibration_time
-     - Not built. The replica still chops at the falling clock edge. A nulling pair on the
-       replica OTA reached a loop gain of about 6.5 against 110 (design notes, Nulling input, not
-       adopted), and chopping over two periods still moved the decision by 6.7 % for a planted
-       20 mV.
-     - make record-duty-cycle (doc/records.rst): with 20 mV planted the decision moved -5.31,
-       -2.57 and +0.40 % at 45, 50 and 55 % duty, so the residue that does not depend on the duty
-       cycle is there too. Still open, listed as duty_cycle_case.
+     - Chopping over two whole periods, swapped on a rising edge, with a four-cycle bit (38
+       cycles, done 1.91 us after en) and C_rep of 11.8 pF drawn. The residue no longer depends on
+       the duty cycle but is still -1.27 % for 20 mV planted, against 0.3 %: the first period's
+       charge droops one period longer, and the OTA output nodes' charge is reversed at the swap
+       (design notes, Chopping over two periods). The falling-edge chop and a nulling pair with a
+       loop gain of about 6.5 against 110 were the two earlier attempts.
+     - make record-duty-cycle (doc/records.rst): -1.27 % at 45, 50 and 55 % duty alike. Still
+       open after three recorded attempts, listed as duty_cycle_case.
    * - T4
      - pd drives the search part's switch, isolation and clear together, so at wake its flops
        power up at random with the clear gone, and a state that looks like a search can drive a
@@ -307,9 +308,11 @@ reviewer with the requirements and the locked rows, by reading and short calcula
      - The power-down split did not close: about 0.4 uA of held logic, 0.1 uA of switched logic
        and 1.0 uA of analog against 1 uA.
      - blocks powerdown_current
-     - Not built yet. The first circuit's itemised figures are in the design notes, and the
-       series devices and the controller split are pending.
-     - powerdown_current, pending.
+     - The analog part: a thick-oxide supply switch for the OTAs, thick-oxide tail switches and
+       an evaluate switch in the comparator, and a thick-oxide iref switch in the bias block, which
+       bring the itemised analog total at ff, 1.32 V and 85 C from 643 to 296 nA (design notes,
+       Power-down current by branch). The controller split is not built yet.
+     - make leakage for the analog list; powerdown_current, pending until the controller split.
 
 The reviewer also raised three weaker cases without working them to the end:
 

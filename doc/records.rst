@@ -2,9 +2,10 @@ Recorded runs
 =============
 
 These runs are too long for CI or judge cases outside the specification's corners. Each is a make
-target that writes its log to build/records/. The figures below come from one run of each on
-the schematics at commit 7c7d553 (the filter capacitors of the last design), except where a row
-names another commit, and every figure is from the schematic. Run them with ``make -k``, because
+target that writes its log to build/records/. Each section names the commit of its run and
+whether the OTA and CMFB were simulated from the schematics or from the extracted layout. The
+runs on signoff/faiquad.toml use the extracted cells since commit 3d5b194, and those on
+benches/records/records.toml and benches/crossings/crossings.toml use the schematics. Run them with ``make -k``, because
 ``signoff sim`` exits non-zero on a missed row and a miss is a result here.
 
 Calibration over mismatch
@@ -58,20 +59,22 @@ Duty cycle and replica offset
 
 ``make record-duty-cycle`` runs two copies of the tuner at tt on one co-simulated controller,
 one with 20 mV in series with an input of its replica OTA, at a held code of 67. The figure is
-the shift of Gm/C at which the replica's decision flips, planted against clean (commit 03751f6;
-the replica and comparator are unchanged since).
+the shift of Gm/C at which the replica's decision flips, planted against clean. The replica
+integrates over two whole clock periods with the chop swapped on the rising edge between them
+(schematic, the replica of commit 3d5b194 with C_rep halves of 62.8 um; that run's comparator
+still stored its offset, and the held values do not pass through the comparator).
 
 =====  ==================  ======================  =============================
 duty   held, clean         held, 20 mV planted     shift of Gm/C at the decision
 =====  ==================  ======================  =============================
-45 %   80.434 mV           84.945 mV               -5.31 %
-50 %   79.919 mV           82.026 mV               -2.57 %
-55 %   79.402 mV           79.089 mV               +0.40 %
+45 %   76.746 mV           77.736 mV               -1.274 %
+50 %   76.746 mV           77.736 mV               -1.274 %
+55 %   76.746 mV           77.736 mV               -1.274 %
 =====  ==================  ======================  =============================
 
-The bar is 0.3 %, missed at every duty cycle. The planted offset cancels near 54 % duty, so the
-falling-edge chop lands about 2 ns from the middle of the integration window. Without an offset
-the held value moves -0.64 % for every 5 % of duty.
+The bar is 0.3 %, missed. The residue no longer depends on the duty cycle (the falling-edge chop
+of commit 03751f6 read -5.31, -2.57 and +0.40 %), but it follows the offset's sign, +1.380 % with
+-20 mV planted in an earlier run of the same replica.
 
 Comparator offset
 -----------------
@@ -106,12 +109,14 @@ Whole chip on the drawn cells
 -----------------------------
 
 One run of ``signoff run signoff/faiquad.toml`` with the drawn OTA and CMFB (commit dd6a93e)
-is described in the design notes (Whole chip on the drawn cells). Its wake_time of 453 to 1002 ns
-is why the filter is still signed off on the schematics.
+read wake_time 453 to 1002 ns (design notes, Whole chip on the drawn cells). The cause was the
+CMFB's sense midpoint routed beside its wake ramps (design notes, Common-mode sag after wake on
+the drawn CMFB), and signoff/faiquad.toml has simulated the extracted cells since commit 3d5b194.
 
 Power-down current by branch
 ----------------------------
 
 ``make leakage`` lists every analog branch's current at ff, 1.32 V and 85 C (design notes,
-Power-down current by branch). It was last run before the layout and the comparator's MRAMP, and
-read 643 nA in total.
+Power-down current by branch). At commit 3d5b194 (schematic) it read 295 nA in total against
+0.3 uA: bias 23.4, DAC 33.7, the filter's eight OTAs, four CMFBs and supply switch 167.0, replica
+26.5, replica OTA 7.1, its CMFB 23.6 and comparator 14.0 nA.

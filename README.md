@@ -82,7 +82,8 @@ doc/records.rst.
 
 `make layout` draws the OTA and its CMFB (layout/ota_cmfb.tcl, Magic), which
 signoff/ota_cmfb.toml checks by DRC, LVS, extraction and the common-mode loop testbench.
-`make reduced` writes their extracted netlists reduced for simulation (layout/reduce_extracted.py).
+`make reduced` writes their extracted netlists reduced for simulation (layout/reduce_extracted.py),
+and every OTA and CMFB of the filter and the tuner in signoff/faiquad.toml simulates them.
 
 The sign-off is `signoff`, a tool this project needs on the PATH. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
@@ -97,7 +98,7 @@ Netgen, KLayout, Yosys with read_slang, Python 3 with NumPy and pytest, and the 
 |---|---|
 | xschem/ | leaf cells: ota, cmfb, bias, dac, comparator, replica |
 | layout/ | the Magic script that draws ota and cmfb, and the scripts that finish its GDS and reduce its extraction |
-| spice/ | levels above the leaves: biquad, filter, tuner, faiquad_core, faiquad, and the controller's co-simulation wrapper |
+| spice/ | levels above the leaves: biquad, filter, tuner, faiquad_core, faiquad, the OTAs' supply switch, and the controller's co-simulation wrapper |
 | rtl/ | cal_ctrl, the calibration controller |
 | benches/ | ngspice testbenches and the calibrated command |
 | faiquad/ | measurement code used by the testbenches |
