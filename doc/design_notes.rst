@@ -713,7 +713,9 @@ Wake at slow on the drawn cells
    at tt, slow and fast, against 300 (codes 85, 158 and 50). At slow the search ends about 20
    codes higher than before, where the tails carry more current. A header driver four times as
    strong left it at 339.6 ns against 339.2 ns with the comparator of that time, so the switch's
-   turn-on is not what sets it. The cause is not found, and wake_time at slow is pending.
+   turn-on is not what sets it. After the last C_rep trim the CI run of commit fefe7d5 read 232,
+   321 and 244 ns (codes 77, 127 and 45). The cause is not found, and wake_time at slow is
+   pending.
 
 Resistor bodies in the reduced netlist
    Each extracted resistor body couples most to vss, and the dummy resistors have vss at both

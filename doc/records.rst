@@ -12,23 +12,28 @@ Calibration over mismatch
 -------------------------
 
 ``make record-calibrated-mismatch`` runs the calibrated testbench over the ten mismatch samples
-of cutoff_calibrated_mismatch at slow and at fast.
+of cutoff_calibrated_mismatch at slow and at fast (commit 67c936f, extracted OTA and CMFB).
 
-=======  ==================  ===========  ================  ========
-corner   calibrated cutoff   codes        response error    verdict
-=======  ==================  ===========  ================  ========
-slow     9.63 to 10.29 MHz   111 to 143   0.34 dB nominal   met
-fast     9.40 to 9.88 MHz    34 to 42     0.41 dB nominal   missed
-=======  ==================  ===========  ================  ========
+=======  ==================  ===========  ==================  ===================  ========
+corner   calibrated cutoff   codes        nominal             response error       verdict
+=======  ==================  ===========  ==================  ===================  ========
+slow     9.69 to 10.11 MHz   127 to 178   9.87 MHz, code 127  0.22 to 0.93 dB      met
+fast     9.55 to 10.13 MHz   41 to 52     9.78 MHz, code 45   0.26 to 0.48 dB      met
+=======  ==================  ===========  ==================  ===================  ========
 
-One fast sample (sample 6) reads 9.40 MHz against 9.5. The nominal fast run ends 3.8 % low
-(9.62 MHz), so the sample spread of about 1.5 % (1 sigma) leaves no margin there.
+The cutoff spreads 0.15 MHz (slow) and 0.20 MHz (fast) at 1 sigma. The lowest fast sample
+(sample 1, 9.55 MHz) leaves 0.5 % to the limit. At slow the shape error of the mismatch samples
+reaches 0.93 dB, against the 0.5 dB that response_error_db asks at the nominal corners only,
+because the searches end at codes up to 178, where the OTA's gain is lower than at the code the
+capacitor ratios were set for. The commit 7c7d553 run on the schematics read 9.63 to 10.29 MHz at
+slow and 9.40 to 9.88 MHz at fast.
 
 Code extremes
 -------------
 
 ``make record-code-extremes`` runs the calibrated testbench at slow and 85 C and at fast and
--40 C without mismatch.
+-40 C without mismatch (commit 7c7d553, schematic, before the drawn cells and the two-period
+chop; not run again since).
 
 ====================  ======  =================  ==============  ==========================
 case                  code    calibrated cutoff  response error  verdict
@@ -44,13 +49,15 @@ these codes.
 HD3 at slow and 85 C
 --------------------
 
-``make record-hd3-slow-hot`` gives hd3 -37.5 dBc at slow and 85 C, against -50. The held code
+``make record-hd3-slow-hot`` gave hd3 -37.5 dBc at slow and 85 C, against -50 (commit 7c7d553,
+schematic; not run again since). The held code
 is 255, where the loads are out of saturation (design notes, Headroom at slow and hot).
 
 Start without ibias
 -------------------
 
-``make record-no-ibias`` enables the chip at tt with the ibias source at zero (only its 10 Mohm
+``make record-no-ibias`` (commit 7c7d553, schematic; not run again since) enables the chip at tt
+with the ibias source at zero (only its 10 Mohm
 to the bias supply left on the pin). The search ended at code 0 with done and cal_err both high
 2.55 us after time zero, so cal_err rises as it must.
 
@@ -80,16 +87,27 @@ Comparator offset
 -----------------
 
 ``make record-comparator-offset`` finds the comparator's trip point by bisection (10 halvings
-over +-4 mV, after a high and after a low decision) in each of 20 mismatch samples at tt (commit
-03751f6). The offset is 0.154 mV mean and 0.336 mV sigma, 0.42 % of the 80 mV trip level against
-0.25 %, with samples from -0.488 to +0.629 mV and no hysteresis above 7.8 uV. The trip level is
-taken as half of the 0.16 V that the reference leaves across the replica's divider.
+over +-4 mV, after a high and after a low decision) in each of 20 mismatch samples at tt
+(schematic). The trip level is taken as half of the 0.16 V that the reference leaves across the
+replica's divider.
+
+====================================================  ========  =========  ===========  ========
+comparator                                            mean      sigma      of 80 mV     verdict
+====================================================  ========  =========  ===========  ========
+first circuit (commit 03751f6)                        0.154 mV  0.336 mV   0.42 %       missed
+offset stored during reset (not adopted)              -0.028 mV 0.148 mV   0.19 %       met
+in use, thick-oxide tail switches (commit 3d5b194)    0.131 mV  0.332 mV   0.42 %       missed
+====================================================  ========  =========  ===========  ========
+
+The bar is 0.2 mV (0.25 %). The comparator that stored its offset stopped the whole-chip startup
+testbench at fast and was not adopted (design notes, Offset stored in the reset phase, not
+adopted).
 
 Crossings of the ranges
 -----------------------
 
 ``make record-crossings`` runs the tuning, stability and calibrated testbenches at four
-crossings (benches/crossings/crossings.toml).
+crossings (benches/crossings/crossings.toml; commit 7c7d553, schematic; not run again since).
 
 ====================================  ==============  ===========  ==========  ==============  ======
 crossing                              code 0 / 255    loop margin  calibrated  response error  noise

@@ -20,45 +20,47 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-Figures from `signoff run signoff/faiquad.toml` in the CI run of commit d18caaf on a clean clone,
-every one from the schematic. The OTA and its CMFB are drawn and pass DRC, LVS and their loop
-testbench in signoff/ota_cmfb.toml, but the filter is still simulated from the schematics (doc/
-design_notes.rst, Whole chip on the drawn cells). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives). The tuning rows also run at the other
-end of the temperature range, given as -40 C / 85 C, and so do bias_startup and vcm_stability.
-Every testbench's board has 1 pF on the ibias pin.
+Figures from `signoff run signoff/faiquad.toml` in the CI run of commit fefe7d5 on a clean clone.
+Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout (reduced by
+`make reduced`), and the bias, DAC, replica and comparator from their schematics; the source
+column says "extracted" for that mix. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives), fast (ff, 1.32 V, 85 C, bcs passives). The tuning rows also run at the other end of
+the temperature range, given as -40 C / 85 C, and so do bias_startup and vcm_stability. Every
+testbench's board has 1 pF on the ibias pin.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 27.1 dB | 24.7 dB | 29.3 dB | schematic | met |
-| cutoff_calibrated | 9.5 to 10.5 MHz | 10.08 MHz | 9.91 MHz | 9.62 MHz | schematic | met |
-| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.85 to 10.37 MHz | | | schematic | met |
-| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.18 MHz | 9.31 MHz | 11.01 MHz | schematic | reported |
-| tuning_range_low, code 0 | at most 9.5 MHz | 7.39 / 5.72 MHz | 6.06 / 4.72 MHz | 9.09 / 6.93 MHz | schematic | met |
-| tuning_range_high, code 255 | at least 10.5 MHz | 13.19 / 9.57 MHz | 9.69 / 8.75 MHz | 17.12 / 12.34 MHz | schematic | missed, pending |
-| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.997 / 0.985 | 0.985 / 0.984 | 1.009 / 0.989 | schematic | missed, pending |
-| ota_gain, at the code of 10 MHz | at least 34 dB | 21.9 dB / none | 17.4 dB / none | 22.8 / 20.3 dB | schematic | missed, pending |
-| response_error_db, calibrated response shape | at most 0.5 dB | 0.25 dB | 0.34 dB | 0.41 dB | schematic | met |
-| calibration_time | at most 2 us | 1.51 us | 1.51 us | 1.51 us | schematic | met |
-| wake_time, after 100 us of power-down | at most 300 ns | 196 ns | 270 ns | 285 ns | schematic | met |
-| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -57.3 dBc | -59.2 dBc | -56.6 dBc | schematic | met |
-| hd3_typical (stretch) | at most -60 dBc | -57.3 dBc | | | schematic | missed |
-| noise, 100 kHz to 10 MHz | at most 300 uVrms | 261 uVrms | 234 uVrms | 282 uVrms | schematic | met |
-| supply_current | at most 3 mA | 2.37 mA | | | schematic | met |
-| powerdown_current | at most 1 uA | | | 2.37 uA | schematic | missed, pending |
-| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 77.3 deg | 75.4 deg | 79.1 deg | schematic | met |
-| bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.0002 / 0.0002 mV | 0.0010 / 0.0005 mV | 0.00005 / 0.00003 mV | schematic | met |
-| vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 56.6 / 59.0 deg | 57.2 / 59.7 deg | 56.9 / 58.1 deg | schematic | met |
+| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.4 dB | 24.4 dB | 28.2 dB | extracted | met |
+| cutoff_calibrated | 9.5 to 10.5 MHz | 10.12 MHz | 9.87 MHz | 9.78 MHz | extracted | met |
+| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.93 to 10.43 MHz | | | extracted | met |
+| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 9.99 MHz | 9.19 MHz | 10.76 MHz | extracted | reported |
+| tuning_range_low, code 0 | at most 9.5 MHz | 7.24 / 5.56 MHz | 5.97 / 4.61 MHz | 8.84 / 6.71 MHz | extracted | met |
+| tuning_range_high, code 255 | at least 10.5 MHz | 13.09 / 9.48 MHz | 9.62 / 8.70 MHz | 16.91 / 12.16 MHz | extracted | missed, pending |
+| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.999 / 0.985 | 0.984 / 0.982 | 1.011 / 0.990 | extracted | missed, pending |
+| ota_gain, at the code of 10 MHz | at least 34 dB | 21.8 dB / none | none / none | 22.6 / 20.1 dB | extracted | missed, pending |
+| response_error_db, calibrated response shape | at most 0.5 dB | 0.20 dB | 0.37 dB | 0.35 dB | extracted | met |
+| calibration_time | at most 2 us | 1.91 us | 1.91 us | 1.91 us | extracted | met |
+| wake_time, after 100 us of power-down | at most 300 ns | 232 ns | 321 ns | 244 ns | extracted | missed at slow, pending |
+| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -71.3 dBc | -57.7 dBc | -70.5 dBc | extracted | met |
+| hd3_typical (stretch) | at most -60 dBc | -71.3 dBc | | | extracted | met |
+| noise, 100 kHz to 10 MHz | at most 300 uVrms | 265 uVrms | 235 uVrms | 289 uVrms | extracted | met |
+| supply_current | at most 3 mA | 2.49 mA | | | extracted | met |
+| powerdown_current | at most 1 uA | | | 2.00 uA | extracted | missed, pending |
+| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 76.3 deg | 75.1 deg | 77.3 deg | extracted | met |
+| bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.035 / 0.004 mV | 0.003 / 0.005 mV | 0.014 / 0.001 mV | extracted | met |
+| vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 57.7 / 60.3 deg | 58.3 / 61.1 deg | 59.0 / 59.6 deg | extracted | met |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | not built, pending |
 
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
-25360 um2, cmfb_stability_drawn from 74.2 deg (slow, node Y, code 0) up, in the same CI run.
+24570 um2, cmfb_stability_drawn from 72.2 deg up, in the same CI run.
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
-gain row has no figure there. The calibrated cutoff sits 0.8 % high at tt and 0.9 % and 3.8 % low
-at slow and fast, which is the systematic error of the calibration at each corner. The records
-in doc/records.rst show where the calibration does not hold (fast over mismatch, the crossings of
-the passives, a planted replica offset).
+gain row has no figure there. The calibrated cutoff sits 1.2 % high at tt and 1.3 % and 2.2 %
+low at slow and fast, which is the systematic error of the calibration at each corner. The
+analog part draws 295 nA of the power-down current at fast (make leakage, schematic), and the
+rest is the synthesised controller's leakage. The records in doc/records.rst show where the
+calibration does not hold (a planted replica offset, the comparator's offset, the crossings of
+the passives) and where it does (mismatch at slow and fast).
 
 The noise is the filter's, from .noise with the calibrated code held. The calibration and wake
 figures come from the co-simulated controller driving the transistors through the kit's buffer
