@@ -52,7 +52,9 @@ testbench's board has 1 pF on the ibias pin.
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | not built, pending |
 
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
-24570 um2, cmfb_stability_drawn from 72.2 deg up, in the same CI run.
+24570 um2, cmfb_stability_drawn from 72.2 deg up, in the same CI run. The CI run of commit e2e4d8c
+on a clean clone, alone on 8 cores, gave the same figures in 23 min 22 s; its slowest testbench
+is powerdown (about 11 min at fast).
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
 gain row has no figure there. The calibrated cutoff sits 1.2 % high at tt and 1.3 % and 2.2 %
