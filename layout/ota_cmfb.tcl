@@ -91,9 +91,9 @@ set cmfb_ports {outp vss outn vdd vcm cmc nbias pd rst}
 
 # Column order of the cmfb. The sense midpoint is a 1 Mohm node, and a few fF from the wake
 # ramps hold the outputs' common mode off for a microsecond after the sense window closes, so
-# its column and tracks go between the two outputs, with vcm next. sense_ramp comes before
-# vss, so that under the resistor row the vss track lies between it and the inner terminals
-# of the sense resistors.
+# its column and tracks go between the two outputs, with nbias next. vcm stays away from outn,
+# whose coupling cut the vcm loop's margin. sense_ramp comes before vss, so that under the
+# resistor row the vss track lies between it and the inner terminals of the sense resistors.
 set cmfb_columns {outp mid outn nbias hold_ramp sense_ramp vss vdd vcm cmc pd rst}
 
 # routing pitches (um)
