@@ -2,13 +2,13 @@
 """Calibrate in a transient, then the cutoff and noise of the filter with that code and with the reset code."""
 
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from faiquad import measure  # noqa: E402
+from faiquad.decks import inline, run_deck, with_code  # noqa: E402
 from faiquad.measure import MeasureError  # noqa: E402
 from faiquad.post import code_at, first_rise  # noqa: E402
 from faiquad.spicedata import column, read_wrdata  # noqa: E402
@@ -16,53 +16,13 @@ from faiquad.spicedata import column, read_wrdata  # noqa: E402
 RESET_CODE = 72
 CALIBRATE_UNTIL = 2.3e-6
 
-
-STDCELLS = os.path.join(
-    os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"
-)
-
-
-def include(name):
-    """A project file inlined as signoff inlines it in a deck, with the kit's cells by full path."""
-    lines = []
-    with open(os.path.join(ROOT, name)) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 2 and words[0] == ".include" and words[1].startswith("$ROOT/"):
-                lines.append(include(words[1][len("$ROOT/"):]))
-            elif words == [".include", "sg13g2_stdcell.spice"]:
-                lines.append(".include %s\n" % STDCELLS)
-            else:
-                lines.append(line.replace("$ROOT", ROOT))
-    return "".join(lines)
-
-
-def run_deck(directory, name, title, body):
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    deck = "\n".join([
-        title,
-        header,
-        ".include %s" % os.environ["SIGNOFF_NETLIST"],
-        include("benches/levels.spice"),
-        include("benches/harness.spice"),
-        body,
-        ".end",
-        "",
-    ])
-    path = os.path.join(directory, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(directory, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError("ngspice failed on %s, see %s.log" % (name, name))
-
-
-CALIBRATE = """
-* the chip from reset, enabled at 200 ns
-%s
+CALIBRATE = """faiquad calibration
+.include $ROOT/benches/levels.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/chip.spice
 .option method=gear reltol=1e-4
+
+* the chip from reset, enabled at 200 ns
 vsigp sigp cmin 0
 vsign sign cmin 0
 vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
@@ -78,12 +38,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata calibrate.dat v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)
 .endc
+.end
 """
 
-FILTER = """
+FILTER = """faiquad filter at code %d
+.include $ROOT/benches/levels.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/core_fixed.spice
+
 * the analog core with the code held by the testbench
-%s
-.param %s
 vsigp sigp cmin dc 0 ac 0.5 0
 vsign sign cmin dc 0 ac 0.5 180
 .ac dec 40 10k 200meg
@@ -98,17 +61,12 @@ wrdata %s_ac.dat gain_db
 setplot noise1
 wrdata %s_noise.dat onoise_spectrum
 .endc
+.end
 """
 
 
-def code_parameters(code):
-    return " ".join("codebit%d=%d" % (bit, (code >> bit) & 1) for bit in range(8))
-
-
 def filter_figures(directory, name, code):
-    core = include("benches/core_fixed.spice")
-    core = "\n".join(line for line in core.splitlines() if not line.startswith(".param codebit"))
-    run_deck(directory, name, "faiquad filter at code %d" % code, FILTER % (core, code_parameters(code), name, name))
+    run_deck(directory, name, with_code(inline(FILTER % (code, name, name)), code))
     response = read_wrdata(os.path.join(directory, name + "_ac.dat"))
     freq, gain = column(response, "frequency"), column(response, "gain_db")
     noise = read_wrdata(os.path.join(directory, name + "_noise.dat"))
@@ -119,7 +77,7 @@ def filter_figures(directory, name, code):
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        run_deck(directory, "calibrate", "faiquad calibration", CALIBRATE % (include("benches/chip.spice"), CALIBRATE_UNTIL))
+        run_deck(directory, "calibrate", CALIBRATE % CALIBRATE_UNTIL)
         data = read_wrdata(os.path.join(directory, "calibrate.dat"))
         first_rise(column(data, "time"), column(data, "v(done)"), column(data, "v(vdd)")[0] / 2)
         code = code_at(data, -1)

@@ -79,39 +79,64 @@ def settled_after(time, signals, start, stop, final_from):
     return measure.worst(times)
 
 
-def startup_figures(directory, wake_at, sleep_from, run_until):
-    """Calibration time, supply current and wake time; a figure that cannot be told is left out."""
+# sleeps of the startup testbench: figure, power-down from, wake, next power-down or end of run
+STARTUP_SLEEPS = (
+    ("wake_20us_ns", 2.5e-6, 22.5e-6, 24.0e-6),
+    ("wake_ns", 24.0e-6, 124.0e-6, 125.5e-6),
+)
+LEAKED_WAKE_AT = 200e-9
+
+
+def wake_settling(time, out, common, wake_at, run_until):
+    """Wake time against the levels of the run's last 100 ns."""
+    signals = {"output": (out, 0.01, 0.0), "common mode": (common, 0.0, 0.010)}
+    return settled_after(time, signals, wake_at, run_until, run_until - 100e-9)[1]
+
+
+def startup_figures(directory, sleeps=STARTUP_SLEEPS):
+    """Calibration time, supply current and the wake time of each sleep; a figure that cannot be told is left out."""
     data = read_wrdata(os.path.join(directory, "startup.dat"))
     time = column(data, "time")
     out, common = column(data, "out"), column(data, "common")
     signals = {"output": (out, 0.01, 0.0), "common mode": (common, 0.0, 0.010)}
+    first_sleep = sleeps[0][1]
     figures, errors = {}, []
 
     # calibration: code final and the outputs settled
     try:
         done_at = first_rise(time, column(data, "v(done)"), column(data, "v(vdd)")[0] / 2)
-        _, settle = settled_after(time, signals, ENABLE_AT, sleep_from, sleep_from - 200e-9)
+        _, settle = settled_after(time, signals, ENABLE_AT, first_sleep, first_sleep - 200e-9)
         figures["calibration_us"] = max(done_at - ENABLE_AT, settle) * 1e6
     except MeasureError as error:
         errors.append("calibration: %s" % error)
 
     # supply current over four whole clock periods before power-down
-    running = (time >= sleep_from - 200e-9) & (time <= sleep_from)
+    running = (time >= first_sleep - 200e-9) & (time <= first_sleep)
     current = -column(data, "i(vvdd)")
     figures["idd_ma"] = np.trapezoid(current[running], time[running]) / (time[running][-1] - time[running][0]) * 1e3
 
-    # wake: held code and settled outputs
-    try:
+    # each wake: held code and settled outputs; the code is given only if every sleep held it
+    codes = set()
+    for name, sleep_from, wake_at, run_until in sleeps:
         held = code_at(data, int(np.searchsorted(time, sleep_from)))
-        after = code_at(data, -1)
+        after = code_at(data, int(np.searchsorted(time, run_until)) - 1)
+        codes.update((held, after))
         if held != after:
-            raise MeasureError("code moved across power-down: %d then %d" % (held, after))
-        _, wake = settled_after(time, signals, wake_at, run_until, run_until - 100e-9)
-        figures["wake_ns"] = wake * 1e9
-        figures["code"] = after
-    except MeasureError as error:
-        errors.append("wake: %s" % error)
+            errors.append("%s: code moved across power-down: %d then %d" % (name, held, after))
+            continue
+        try:
+            figures[name] = wake_settling(time, out, common, wake_at, run_until) * 1e9
+        except MeasureError as error:
+            errors.append("%s: %s" % (name, error))
+    if len(codes) == 1:
+        figures["code"] = codes.pop()
     return figures, errors
+
+
+def leaked_wake_ns(directory, wake_at=LEAKED_WAKE_AT):
+    data = read_wrdata(os.path.join(directory, "wake_leaked.dat"))
+    time = column(data, "time")
+    return wake_settling(time, column(data, "out"), column(data, "common"), wake_at, time[-1]) * 1e9
 
 
 TUNING_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
@@ -214,23 +239,14 @@ def bias_startup_figures(directory, release_at=200e-9, step_at=300e-9):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("function", "hd3", "startup", "tuning", "stability", "bias_startup"))
+    parser.add_argument("bench", choices=("function", "hd3", "tuning", "stability", "bias_startup"))
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--wake-at", type=float, default=102.5e-6)
-    parser.add_argument("--sleep-from", type=float, default=2.5e-6)
-    parser.add_argument("--run-until", type=float, default=104.0e-6)
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "function":
             figures = function_figures(arguments.directory)
         elif arguments.bench == "hd3":
             figures = hd3_figures(arguments.directory)
-        elif arguments.bench == "startup":
-            figures, errors = startup_figures(
-                arguments.directory, arguments.wake_at, arguments.sleep_from, arguments.run_until
-            )
-            for error in errors:
-                print("startup: %s" % error, file=sys.stderr)
         elif arguments.bench == "tuning":
             figures = tuning_figures(arguments.directory)
         elif arguments.bench == "bias_startup":

@@ -1,12 +1,14 @@
-"""Reduce an extracted netlist for simulation: resistor bodies joined, units merged.
+"""Reduce an extracted netlist for simulation: resistor bodies joined, transistor fingers merged.
 
 Magic extracts the poly under each resistor's salicide block as a net of its own that only
 capacitors reach, and the simulation would carry it as a floating node held by 1e15 ohm, which
 costs gmin stepping at every operating point. Each body is handed to the resistor whose
-terminals couple to it most, and its capacitors are split between the two terminals. The units
-that the layout draws for one schematic device (parallel transistor fingers, series resistor
-segments) are merged back into one device, because the simulation time follows the device count.
-Capacitors on a merged resistor's inner nodes go to its ends in proportion to their position.
+terminals couple to it most, and its capacitors are split between the two terminals. The
+parallel fingers that the layout draws for one transistor are merged back into one device,
+because the simulation time follows the device count. Series resistor segments stay as drawn:
+the kit's model puts a segment's body capacitance at its two ends, so joining the segments of a
+4 Mohm sense resistor would move that capacitance off the resistor's length and hide how slowly
+the body charge settles after a wake.
 """
 
 import argparse
@@ -95,49 +97,6 @@ def join_bodies(ports, devices, capacitors):
     return joined, len(bodies)
 
 
-def merge_resistors(ports, devices, capacitors):
-    # an inner node joins exactly two resistor terminals, so a net on any other device never is one
-    uses = collections.Counter(net for device in devices for net in device.nets[:2])
-    for device in devices:
-        if device.model not in RESISTORS:
-            for net in device.nets:
-                uses[net] += 2
-    merged = 0
-    while True:
-        inner = None
-        for device in devices:
-            ends = device.nets[:2]
-            if device.model not in RESISTORS or ends[0] == ends[1]:
-                continue
-            inner = next((net for net in ends if uses[net] == 2 and net not in ports), None)
-            if inner:
-                break
-        if inner is None:
-            return merged
-        pair = [device for device in devices if device.model in RESISTORS and inner in device.nets[:2]]
-        first, second = pair
-        if (first.model, first.params.get("w"), first.nets[2]) != (second.model, second.params.get("w"), second.nets[2]):
-            raise ValueError("resistors %s and %s in series differ" % (first.name, second.name))
-        start = first.nets[0] if first.nets[1] == inner else first.nets[1]
-        end = second.nets[1] if second.nets[0] == inner else second.nets[0]
-        length_first, length_second = number(first.params["l"]), number(second.params["l"])
-        fraction = length_first / (length_first + length_second)
-        for capacitor in list(capacitors):
-            for index in (0, 1):
-                if capacitor[index] == inner:
-                    capacitors.remove(capacitor)
-                    other = capacitor[1 - index]
-                    for net, share in ((start, 1 - fraction), (end, fraction)):
-                        if net != other:
-                            capacitors.append([net, other, capacitor[2] * share])
-                    break
-        first.nets[0], first.nets[1] = start, end
-        first.params["l"] = "%.6gu" % ((length_first + length_second) * 1e6)
-        devices.remove(second)
-        uses[inner] = 0
-        merged += 1
-
-
 def merge_transistors(devices):
     groups = collections.OrderedDict()
     for device in devices:
@@ -171,7 +130,6 @@ def reduce(lines):
     ports = set(header[2:])
     capacitors, bodies = join_bodies(ports, devices, capacitors)
     devices = [device for device in devices if len(set(device.nets)) > 1]
-    series = merge_resistors(ports, devices, capacitors)
     devices, parallel = merge_transistors(devices)
 
     # capacitors between the same two nets in one element, none across a short
@@ -185,7 +143,7 @@ def reduce(lines):
     output += ["C%d %s %s %.6g" % (index, first, second, value)
                for index, ((first, second), value) in enumerate(totals.items())]
     output.append(".ends %s" % header[1])
-    return output, (bodies, series, parallel)
+    return output, (bodies, parallel)
 
 
 def main(argv=None):
@@ -196,10 +154,10 @@ def main(argv=None):
     with open(arguments.source) as handle:
         lines = handle.read().splitlines()
     try:
-        output, (bodies, series, parallel) = reduce(lines)
+        output, (bodies, parallel) = reduce(lines)
     except (ValueError, KeyError) as error:
         sys.exit("%s: %s" % (arguments.source, error))
-    summary = "%d resistor bodies joined, %d series and %d parallel units merged" % (bodies, series, parallel)
+    summary = "%d resistor bodies joined, %d parallel units merged" % (bodies, parallel)
     with open(arguments.output, "w") as handle:
         handle.write("* %s reduced from %s by layout/reduce_extracted.py: %s\n"
                      % (output[0].split()[1], arguments.source, summary))

@@ -83,3 +83,75 @@ def test_vcm_margin_without_step_record_fails(tmp_path):
     (tmp_path / "bias_startup_step_255.dat").unlink()
     with pytest.raises(MeasureError):
         post.bias_startup_figures(str(tmp_path))
+
+
+def startup_rows(out_tau, common_tau, code=77, moved_code=None):
+    """A run with calibration at 2.1 us, two sleeps and wakes whose settling follows the given time constants."""
+    times = np.concatenate([
+        np.linspace(0, 2.5e-6, 2501), np.linspace(2.6e-6, 22.4e-6, 100),
+        np.linspace(22.5e-6, 24e-6, 1501), np.linspace(24.1e-6, 123.9e-6, 100),
+        np.linspace(124e-6, 125.5e-6, 1501),
+    ])
+    rows = []
+    for t in times:
+        wake = 124e-6 if t >= 124e-6 else 22.5e-6 if t >= 22.5e-6 else None
+        asleep = 2.5e-6 < t < 22.5e-6 or 24e-6 < t < 124e-6
+        if asleep:
+            out, common = 0.0, 0.3
+        elif wake is None:
+            out, common = 0.08 * (1 - np.exp(-max(t - 200e-9, 0) / 100e-9)), 0.72
+        else:
+            tau_out, tau_common = out_tau[wake > 100e-6], common_tau[wake > 100e-6]
+            out = 0.08 * (1 - np.exp(-(t - wake) / tau_out))
+            common = 0.72 - 0.1 * np.exp(-(t - wake) / tau_common)
+        value = moved_code if (moved_code is not None and t > 124e-6) else code
+        bits = [1.2 * ((value >> bit) & 1) for bit in range(8)]
+        done = 1.2 if t > 2.1e-6 else 0.0
+        rows.append([t, out, common, done] + bits + [1.2, -2.5e-3])
+    return rows
+
+
+def write_startup_run(directory, out_tau=(40e-9, 20e-9), common_tau=(10e-9, 10e-9), **code):
+    names = ["time", "out", "common", "v(done)"] + ["v(code%d)" % bit for bit in range(8)] + ["v(vdd)", "i(vvdd)"]
+    write_columns(directory / "startup.dat", names, startup_rows(out_tau, common_tau, **code))
+
+
+def test_each_sleep_has_its_own_wake_time(tmp_path):
+    write_startup_run(tmp_path)
+    figures, errors = post.startup_figures(str(tmp_path))
+    assert errors == []
+    # 1 % of a first-order step takes ln(100) time constants
+    assert figures["wake_20us_ns"] == pytest.approx(40 * np.log(100), abs=2)
+    assert figures["wake_ns"] == pytest.approx(20 * np.log(100), abs=2)
+    assert figures["code"] == 77
+    assert figures["idd_ma"] == pytest.approx(2.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("out_tau, common_tau, slower", [
+    ((10e-9, 10e-9), (50e-9, 10e-9), 50 * np.log(10)),
+    ((50e-9, 10e-9), (10e-9, 10e-9), 50 * np.log(100)),
+])
+def test_wake_time_is_the_slower_of_output_and_common_mode(tmp_path, out_tau, common_tau, slower):
+    write_startup_run(tmp_path, out_tau, common_tau)
+    figures, _ = post.startup_figures(str(tmp_path))
+    assert figures["wake_20us_ns"] == pytest.approx(slower, abs=2)
+
+
+def test_code_moved_across_a_sleep_leaves_that_wake_out(tmp_path):
+    write_startup_run(tmp_path, moved_code=78)
+    figures, errors = post.startup_figures(str(tmp_path))
+    assert "wake_ns" not in figures and "code" not in figures
+    assert "wake_20us_ns" in figures
+    assert any("code moved" in error for error in errors)
+
+
+def test_leaked_wake_reads_the_settling_after_pd_falls(tmp_path):
+    times = np.linspace(0, 1.7e-6, 1701)
+    rows = [[t, 0.08 * (1 - np.exp(-max(t - 200e-9, 0) / 30e-9)), 0.72, 1.2] for t in times]
+    write_columns(tmp_path / "wake_leaked.dat", ["time", "out", "common", "v(vdd)"], rows)
+    assert post.leaked_wake_ns(str(tmp_path)) == pytest.approx(30 * np.log(100), abs=2)
+
+
+def test_leaked_wake_without_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.leaked_wake_ns(str(tmp_path))

@@ -29,11 +29,11 @@ def reduced(text=NETLIST):
     return lines, counts
 
 
-def test_series_units_become_one_resistor():
-    lines, (bodies, series, parallel) = reduced()
+def test_series_segments_stay_as_drawn():
+    lines, (bodies, parallel) = reduced()
     resistors = [line for line in lines if "rhigh" in line]
-    assert resistors == ["X0 a b vss rhigh l=40u w=0.5u"]
-    assert (bodies, series, parallel) == (1, 1, 1)
+    assert resistors == ["X0 a mid vss rhigh l=30u w=0.5u", "X1 mid b vss rhigh l=10u w=0.5u"]
+    assert (bodies, parallel) == (1, 1)
 
 
 def test_parallel_units_become_one_transistor():
@@ -45,14 +45,15 @@ def test_parallel_units_become_one_transistor():
     assert float(params["ad"]) == pytest.approx(3e-12)
 
 
-def test_capacitance_is_kept_and_moved_to_the_ends():
+def test_body_capacitance_goes_to_its_resistor_ends():
     lines, _ = reduced()
     capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("C")}
-    # a capacitor whose two ends join one net is dropped
-    assert sum(capacitors.values()) == pytest.approx(8.125e-15, rel=1e-6)
-    assert capacitors[("a", "vss")] == pytest.approx(1e-15)
-    assert capacitors[("b", "vss")] == pytest.approx(3e-15)
-    assert not any("mid" in key or "body" in key for key in capacitors)
+    # the body's share that lands on one net at both ends is dropped
+    assert sum(capacitors.values()) == pytest.approx(8.5e-15, rel=1e-6)
+    assert capacitors[("mid", "vss")] == pytest.approx(4e-15)
+    assert capacitors[("a", "g")] == pytest.approx(1.5e-15)
+    assert capacitors[("g", "mid")] == pytest.approx(1.5e-15)
+    assert not any("body" in key for key in capacitors)
 
 
 def test_unknown_element_fails():
