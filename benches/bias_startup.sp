@@ -47,6 +47,9 @@ istep vcm 0 dc 0 pwl(0 0 300n 0 301n {step_current})
 .nodeset v(vcm)=0.71 v(xcore.xbias.source)=0.18 v(xcore.xbias.kgate)=0.5 v(xcore.xbias.pgate)={vdd-0.64}
 * without it gmin stepping at slow and -40 c ended in the state with no current
 .nodeset v(xcore.ntail)=0.43
+* the ibias pin starts at vdd, as power-down leaves it; without it the operating point of a
+* vcm step at ff and -40 c found no solution
+.nodeset v(ibias)={vdd}
 .nodeset v(xcore.xtuner.xcomparator.hold_p)=0 v(xcore.xtuner.xcomparator.hold_n)={vdd}
 
 * the otas' switched supplies start near vdd, as in chip.spice

@@ -9,3 +9,7 @@ rpd pd_src pd 100
 * the otas' switched supplies start near vdd, where leakage holds them in power-down; without
 * this the operating point of the startup testbench at slow found no solution
 .nodeset v(xdut.xcore.xfilter.xloops.vdda)={vdd-0.05} v(xdut.xcore.xtuner.vdda)={vdd-0.05}
+
+* in power-down the ibias pin sits at vdd, where its clamp returns the bias current; without
+* this some mismatch samples' operating points at slow found no solution
+.nodeset v(ibias)={vdd}

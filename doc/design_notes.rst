@@ -206,6 +206,25 @@ Sense window too short at fast
    extracted cells. M13 is now 4u/0.13u, which puts the threshold near vdd - Vthp, and R4 is
    340 um. The window then ends 152, 166 and 177 ns after pd falls at fast, tt and slow.
 
+Body charge of the sense resistors
+   Each sense resistor is 4 Mohm of rhigh with about 125 fF of body capacitance along it, which
+   settles to the outputs' common mode with a time constant of RC/pi^2, about 50 ns at tt and
+   70 ns at slow. The netlist reducer used to join the drawn segments into one device, which put
+   that capacitance at outp and mid. With every segment kept (commit a04a3dc), the startup
+   testbench read wake_time 489, 922 and 353 ns at tt, slow and fast after a 20 us sleep. The
+   sense window closed about 170 ns after pd fell, while the body still held charge from the
+   sleep and from the wake transient. That charge then flowed into mid, and the loop, holding
+   mid at vcm, pulled the outputs' common mode down by it over the bypass capacitance: 10 to
+   30 mV, which returned over about 1 us. Each sense resistor is now four sections of 1 Mohm, and
+   minimum transmission gates (0.15/0.13 um) tie the three taps of each to mid whenever the sense
+   switches close, so each section settles sixteen times faster. In a wake testbench of the
+   analog core, taps switched by devices of the main sense switches' size (0.3 and 0.6 um)
+   injected enough charge into the strings at the end of the window to leave 462 ns at tt, one
+   tap in the middle of each resistor left 575 ns at slow, and larger bypass capacitors (10 um
+   squares, no taps) turned the sag into a slower tail that still read 497 ns at fast and
+   -40 C. The tap columns lie between the output and mid columns and take away the 27 fF that
+   mid used to couple to each output, so C1 and C2 are 5.2 um squares again.
+
 Bias
 ----
 
@@ -213,6 +232,20 @@ ibias in power-down
    With its mirror switched off, the ibias pin climbed until the switch leaked, and the block
    sank 9.6 uA in power-down. A PMOS clamp now ties ibias to vdd in power-down, so the external
    source returns its current to vdd.
+
+ibias pin at wake
+   In power-down the pin sits just above vdd, and its 1 pF must fall to about 0.56 V at wake.
+   At slow the NMOS switches M1 and MSW1 have about 0.1 V of overdrive and saturate while the pin
+   is high, so its charge could leave only as a small excess current through the diode M2.
+   nbias stayed about 10 mV high and ntail 1.4 % high for about 1 us, which moved vcm by 14 mV
+   and the filter's gain by 1.5 % during the wake. PMOS halves M1P and MSW1P (16u/0.3u, gate pd)
+   make both switches transmission gates, which conduct while the pin is high. In a wake
+   testbench of the analog core with the tapped sense resistors, a 20 us sleep at slow then
+   read 260 ns against 804 ns with the NMOS switches alone. With the PMOS halves in place, two of
+   ten mismatch samples at slow and the vcm step of bias_startup at fast and -40 C found no
+   operating point, each stopping at the ibias pin. The testbenches that start in power-down now
+   set a nodeset of vdd on the pin, where power-down holds it, and every one of those operating
+   points converged by gmin stepping.
 
 vcm and iref slow at wake
    vcm is charged by one tail unit (12 uA at code 72, 3 uA at code 0) into about 1 pF of gates,
@@ -609,7 +642,7 @@ doc/layout.py) shows both cells.
 cell      size (um)            area       rows, bottom to top
 ========  ===================  =========  ==============================================
 ota       55.55 x 78.04        4335 um2   tails, rppd, input pairs, PMOS loads
-cmfb      121.90 x 208.04      25360 um2  cap_cmim, resistors, NMOS, PMOS
+cmfb      126.70 x 222.44      28183 um2  cap_cmim, resistors, NMOS, PMOS
 ========  ===================  =========  ==============================================
 
 Matching is by unit placement in one dimension:
@@ -619,16 +652,18 @@ Matching is by unit placement in one dimension:
 - The tails are placed M3 M4 M7 M8 M8 M7 M4 M3, and the loads M9 M10 M10 M9.
 - R1 is one unit of 7.5 squares between the four units of R2 that make its 30 squares, with one
   dummy unit of the same size at each end.
-- In the CMFB, the sense resistors R1 and R2 are 16 rhigh units each (85 um long), interdigitated
-  in pairs (R1 R2 R2 R1 ...), and the timing resistors R3 and R4 are rppd units of 74 um beside
-  them. Each group has a dummy at both ends, tied to vss.
+- In the CMFB, each sense resistor is four sections (R1A to R1D, R2A to R2D) of four rhigh
+  units each (85 um long), interdigitated in pairs section by section (R1A R2A R2A R1A ...), and
+  the timing resistors R3 and R4 are rppd units of 68 to 74 um beside them. Each group has a
+  dummy at both ends, tied to vss. The tap switches sit between the two output-to-mid switches
+  in their rows, the outp side's by outp and the outn side's by outn.
 - The error pair is M3 M1 M2 M2 M1 M3 and the PMOS mirror M4 M5 M5 M4. The capacitors are placed
   C7 C3 C1 C2 C4 C8, mirrored about the cell's middle.
 
 The estimated wire loads were removed from both schematics when the layout was drawn. The table
 compares them with the capacitance extracted by ``signoff extract signoff/ota_cmfb.toml`` on each
 node of one cell, first in total to every other net and then the part to vss. The extracted
-wiring totals are 229 fF for the OTA and 961 fF for the CMFB.
+wiring totals are 230 fF for the OTA and 1207 fF for the CMFB.
 
 =========  =================  ===============  ============
 node       estimate removed   extracted total  of it to vss
@@ -637,15 +672,16 @@ ota outp   3 fF               37.5 fF          4.2 fF
 ota outn   3 fF               36.5 fF          7.1 fF
 ota inp    2 fF               16.2 fF          9.1 fF
 ota inn    2 fF               13.5 fF          5.1 fF
-cmfb cmc   3 fF               79.1 fF          23.7 fF
-cmfb mid   2 fF               68.2 fF          14.9 fF
-cmfb outp  (none)             59.2 fF          38.5 fF
-cmfb outn  (none)             68.6 fF          31.5 fF
+cmfb cmc   3 fF               87.6 fF          34.6 fF
+cmfb mid   2 fF               103.1 fF         25.4 fF
+cmfb outp  (none)             54.9 fF          18.8 fF
+cmfb outn  (none)             76.5 fF          15.0 fF
 =========  =================  ===============  ============
 
 The OTA's outputs couple mostly to vdd (15 to 17 fF, much of it the vdd column between the two
-output columns) and to cmc (5 fF). The CMFB loads outn with about 9 fF more than outp, most of it
-to cmc (10.8 against 4.8 fF), which is left as drawn.
+output columns) and to cmc (5 fF). The CMFB loads outn with about 22 fF more than outp, mostly
+through the hold_ramp, nbias and sense_ramp columns beyond outn (8.2, 7.5 and 2.5 fF), which outp
+does not see. It is left as drawn.
 
 signoff/ota_cmfb.toml passes DRC, LVS and extraction, and its loop testbench on the extracted
 cells reads the phase margins below (degrees). With one CMFB on node Y the worst case is code 0 at
@@ -654,9 +690,9 @@ slow.
 ======  ===========  ===========  =============  =============
 corner  X, code 0    Y, code 0    X, code 255    Y, code 255
 ======  ===========  ===========  =============  =============
-tt      99.7         76.4         140.2          93.4
-slow    95.9         74.2         135.3          102.8
-fast    103.6        78.9         139.8          92.2
+tt      100.8        77.2         140.8          93.9
+slow    96.9         74.8         134.6          103.6
+fast    104.3        79.6         140.3          92.6
 ======  ===========  ===========  =============  =============
 
 The extracted cells load each filter node with far more than the 3 fF estimates (on node X, three
@@ -671,10 +707,10 @@ Floating resistor bodies and split devices
    16 s on the schematics. layout/reduce_extracted.py (``make reduced``) hands each body to the
    resistor whose terminals couple to it most and splits its capacitors between those two
    terminals. Joining the bodies alone brought the run to 32 s with the same cutoff (10.239 MHz at
-   code 72, tt). The script also merges the units that the layout draws for one device (parallel
-   fingers, series resistor segments, whose inner nodes' capacitors go to the ends by position),
-   which took the same run from 46 to 25 s on a loaded machine and moved the cutoff by -0.45 %
-   (10.630 to 10.582 MHz) and the OTA gain by -0.04 dB.
+   code 72, tt). The script also merges the parallel fingers that the layout draws for one
+   transistor. It merged the series segments of each resistor as well until that was found to
+   hide the wake of the sense resistors (Body charge of the sense resistors): with the segments
+   kept, the startup testbench at tt takes about 20 % longer.
 
 Whole chip on the drawn cells
    With the layout keys in signoff/faiquad.toml and the bodies joined, one whole run of
@@ -703,8 +739,9 @@ Common-mode sag after wake on the drawn CMFB
    added took 948 ns. The CMFB's columns now have an order of their own: mid runs between outp and
    outn with nbias next, and sense_ramp comes before vss, so the vss track lies between it and the
    inner terminals of the sense resistors. mid now couples 3.5 fF to the ramps and the logic and
-   27 and 29 fF to the outputs, which adds to the bypass, so C1 and C2 are now 3.3 um squares
-   instead of 5.2 um. An order with vcm beside outn coupled vcm 6.5 fF to every outn and cut the
+   27 and 29 fF to the outputs, which added to the bypass, so C1 and C2 became 3.3 um squares
+   instead of 5.2 um until the taps of the sense resistors took that coupling away (Body charge
+   of the sense resistors). An order with vcm beside outn coupled vcm 6.5 fF to every outn and cut the
    vcm phase margin of the bias_startup testbench to 48.3 degrees at tt and -40 C.
 
 Wake at slow on the drawn cells
@@ -714,8 +751,9 @@ Wake at slow on the drawn cells
    codes higher than before, where the tails carry more current. A header driver four times as
    strong left it at 339.6 ns against 339.2 ns with the comparator of that time, so the switch's
    turn-on is not what sets it. After the last C_rep trim the CI run of commit fefe7d5 read 232,
-   321 and 244 ns (codes 77, 127 and 45). The cause is not found, and wake_time at slow is
-   pending.
+   321 and 244 ns (codes 77, 127 and 45). Two causes were found later: the body charge of the
+   sense resistors, which the merged resistor segments hid, and the slow fall of the ibias pin
+   (Body charge of the sense resistors, ibias pin at wake).
 
 Resistor bodies in the reduced netlist
    Each extracted resistor body couples most to vss, and the dummy resistors have vss at both

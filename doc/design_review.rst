@@ -334,3 +334,24 @@ The reviewer also raised three weaker cases without working them to the end:
        state.
      - The bias_startup row compares vcm after a supply ramp and after the leaked power-down state
        with the operating point that nodesets place in the intended state.
+
+Fourth review
+-------------
+
+The drawn circuit at commit 823fdd0 was read by one reviewer, without simulation. Its faults are
+added here as their fixes land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V3
+     - Wake was measured after 100 us only; 20 us or fully leaked read up to 922 ns.
+     - blocks wake_time
+     - Tapped sense resistors, shorted in the wake window; transmission-gate ibias switches.
+     - wake_time, wake_time_20us, wake_time_leaked

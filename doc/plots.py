@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from faiquad.post import code_at  # noqa: E402
+from faiquad.post import STARTUP_SLEEPS, code_at  # noqa: E402
 from faiquad.spicedata import column, read_wrdata  # noqa: E402
 
 
@@ -70,8 +70,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="the spec folder of a signoff run, such as build/signoff/faiquad/spec")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--label", default="schematic, signoff run signoff/faiquad.toml")
-    parser.add_argument("--wake-at", type=float, default=102.5e-6)
+    parser.add_argument("--label", default="extracted OTA and CMFB, signoff run signoff/faiquad.toml")
+    parser.add_argument("--wake-at", type=float, default=STARTUP_SLEEPS[-1][2])
     arguments = parser.parse_args()
     doc = os.path.join(ROOT, "doc")
     response(arguments.runs, arguments.label, os.path.join(doc, "response.png"))

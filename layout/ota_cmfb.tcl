@@ -36,12 +36,18 @@ set ota_rows {
 set ota_ports {ntail outp vdd outn vss inp cmc inn}
 
 set cmfb_devices {
-    R1    rhigh   0.5  1360  1   16     {outp mid}
-    R2    rhigh   0.5  1360  1   16     {outn mid}
+    R1A   rhigh   0.5  340   1   4      {outp tap_p1}
+    R1B   rhigh   0.5  340   1   4      {tap_p1 tap_p2}
+    R1C   rhigh   0.5  340   1   4      {tap_p2 tap_p3}
+    R1D   rhigh   0.5  340   1   4      {tap_p3 mid}
+    R2A   rhigh   0.5  340   1   4      {outn tap_n1}
+    R2B   rhigh   0.5  340   1   4      {tap_n1 tap_n2}
+    R2C   rhigh   0.5  340   1   4      {tap_n2 tap_n3}
+    R2D   rhigh   0.5  340   1   4      {tap_n3 mid}
     R3    rppd    0.5  148   1   2      {pdb hold_ramp}
     R4    rppd    0.5  340   1   5      {pdb sense_ramp}
-    C1    cmim    3.3  3.3   1   1      {outp mid}
-    C2    cmim    3.3  3.3   1   1      {outn mid}
+    C1    cmim    5.2  5.2   1   1      {outp mid}
+    C2    cmim    5.2  5.2   1   1      {outn mid}
     C3    cmim    15   15    1   1      {outp cmc}
     C4    cmim    15   15    1   1      {outn cmc}
     C7    cmim    25.8 25.8  1   1      {hold_ramp vss}
@@ -62,6 +68,12 @@ set cmfb_devices {
     M19   nmos    2    0.13  1   1      {outn hold cmc}
     M21   nmos    0.3  0.13  1   1      {outp sense_on mid}
     M23   nmos    0.3  0.13  1   1      {outn sense_on mid}
+    M32   nmos    0.15 0.13  1   1      {tap_p1 sense_on mid}
+    M34   nmos    0.15 0.13  1   1      {tap_p2 sense_on mid}
+    M36   nmos    0.15 0.13  1   1      {tap_p3 sense_on mid}
+    M38   nmos    0.15 0.13  1   1      {tap_n1 sense_on mid}
+    M40   nmos    0.15 0.13  1   1      {tap_n2 sense_on mid}
+    M42   nmos    0.15 0.13  1   1      {tap_n3 sense_on mid}
     M4    pmos    10   0.5   1   2      {mirror mirror vdd}
     M5    pmos    10   0.5   1   2      {cmc mirror vdd}
     M6    pmos    1    0.3   1   1      {pdb pd vdd}
@@ -77,14 +89,23 @@ set cmfb_devices {
     M20   pmos    8    0.3   1   1      {outn holdb cmc}
     M22   pmos    0.6  0.13  1   1      {outp senseb mid}
     M24   pmos    0.6  0.13  1   1      {outn senseb mid}
+    M33   pmos    0.15 0.13  1   1      {tap_p1 senseb mid}
+    M35   pmos    0.15 0.13  1   1      {tap_p2 senseb mid}
+    M37   pmos    0.15 0.13  1   1      {tap_p3 senseb mid}
+    M39   pmos    0.15 0.13  1   1      {tap_n1 senseb mid}
+    M41   pmos    0.15 0.13  1   1      {tap_n2 senseb mid}
+    M43   pmos    0.15 0.13  1   1      {tap_n3 senseb mid}
 }
 
 set cmfb_rows {
     cap  {C7 C3 C1 C2 C4 C8}
-    res  {R1/dummy R1 R2 R2 R1 R1 R2 R2 R1 R1 R2 R2 R1 R1 R2 R2 R1 R1 R2 R2 R1 R1 R2 R2 R1
-          R1 R2 R2 R1 R1 R2 R2 R1 R1/dummy R4/dummy R4 R4 R3 R4 R3 R4 R4 R4/dummy}
-    nmos {M3 M1 M2 M2 M1 M3 M31 M17 M19 M21 M23 M7 M10 M26 M12 M14 M16 M28 M30}
-    pmos {M4 M5 M5 M4 M18 M20 M22 M24 M6 M8 M9 M25 M11 M13 M15 M27 M29}
+    res  {R1A/dummy R1A R2A R2A R1A R1A R2A R2A R1A R1B R2B R2B R1B R1B R2B R2B R1B
+          R1C R2C R2C R1C R1C R2C R2C R1C R1D R2D R2D R1D R1D R2D R2D R1D R1D/dummy
+          R4/dummy R4 R4 R3 R4 R3 R4 R4 R4/dummy}
+    nmos {M3 M1 M2 M2 M1 M3 M31 M17 M19 M21 M32 M34 M36 M42 M40 M38 M23 M7 M10 M26 M12 M14
+          M16 M28 M30}
+    pmos {M4 M5 M5 M4 M18 M20 M22 M33 M35 M37 M43 M41 M39 M24 M6 M8 M9 M25 M11 M13 M15 M27
+          M29}
 }
 
 set cmfb_ports {outp vss outn vdd vcm cmc nbias pd rst}
@@ -94,7 +115,10 @@ set cmfb_ports {outp vss outn vdd vcm cmc nbias pd rst}
 # its column and tracks go between the two outputs, with nbias next. vcm stays away from outn,
 # whose coupling cut the vcm loop's margin. sense_ramp comes before vss, so that under the
 # resistor row the vss track lies between it and the inner terminals of the sense resistors.
-set cmfb_columns {outp mid outn nbias hold_ramp sense_ramp vss vdd vcm cmc pd rst}
+# The taps of each sense string sit between its output and mid, in string order and mirrored
+# about mid, so that outn and nbias stand between every tap and the ramps.
+set cmfb_columns {outp tap_p1 tap_p2 tap_p3 mid tap_n3 tap_n2 tap_n1 outn nbias hold_ramp
+    sense_ramp vss vdd vcm cmc pd rst}
 
 # routing pitches (um)
 set gap 1.0
@@ -114,10 +138,15 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# the kit's via procedures read the box in internal units
+# The kit's via procedures read the box in internal units and refuse one smaller than the cut.
+# A centre on the half grid can round its two edges inwards, so the far edge keeps a whole cut
+# from the near one.
 proc via {name x y {half 0.1}} {
-    box values [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um \
-        [snap [expr {$x + $half}]]um [snap [expr {$y + $half}]]um
+    set x0 [snap [expr {$x - $half}]]
+    set y0 [snap [expr {$y - $half}]]
+    set x1 [snap [expr {max($x + $half, $x0 + 2 * $half)}]]
+    set y1 [snap [expr {max($y + $half, $y0 + 2 * $half)}]]
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
     set saved [units]
     units internal
     sg13g2::${name}_draw

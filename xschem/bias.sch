@@ -118,3 +118,13 @@ C {lab_pin.sym} 1020 430 0 0 {name=l_MSW13_d sig_type=std_logic lab=follower_dra
 C {lab_pin.sym} 980 400 0 0 {name=l_MSW13_g sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1020 370 0 0 {name=l_MSW13_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l_MSW13_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M1P w=16u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="pmos half of the ibias switch, carries the pin charge at wake where m1 saturates at slow"}
+C {lab_pin.sym} 1220 430 0 0 {name=l_M1P_d sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1180 400 0 0 {name=l_M1P_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 370 0 0 {name=l_M1P_s sig_type=std_logic lab=ibias_stack}
+C {lab_pin.sym} 1220 400 0 0 {name=l_M1P_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MSW1P w=16u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="pmos half of the second switch, long l against leakage in pd"}
+C {lab_pin.sym} 1420 430 0 0 {name=l_MSW1P_d sig_type=std_logic lab=ibias_stack}
+C {lab_pin.sym} 1380 400 0 0 {name=l_MSW1P_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1420 370 0 0 {name=l_MSW1P_s sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1420 400 0 0 {name=l_MSW1P_b sig_type=std_logic lab=vdd}

@@ -13,16 +13,94 @@ C {ipin.sym} -300 200 0 0 {name=p6 lab=pd}
 C {ipin.sym} -300 220 0 0 {name=p9 lab=rst}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5u l=1360u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, light load on the node"}
-C {lab_pin.sym} 0 -30 0 0 {name=l_R1_p sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 30 0 0 {name=l_R1_m sig_type=std_logic lab=mid}
-C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R2 w=0.5u l=1360u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, light load on the node"}
-C {lab_pin.sym} 200 -30 0 0 {name=l_R2_p sig_type=std_logic lab=outn}
-C {lab_pin.sym} 200 30 0 0 {name=l_R2_m sig_type=std_logic lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X comment="sense bypass, loop zero; the drawn mid column adds about 27 fF to outp"}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=R1A w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter of 4 Mohm, light load on the node"}
+C {lab_pin.sym} 0 1170 0 0 {name=l_R1A_p sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 1230 0 0 {name=l_R1A_m sig_type=std_logic lab=tap_p1}
+C {sg13g2_pr/rhigh.sym} 200 1200 0 0 {name=R1B w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter; its taps let the body follow the window"}
+C {lab_pin.sym} 200 1170 0 0 {name=l_R1B_p sig_type=std_logic lab=tap_p1}
+C {lab_pin.sym} 200 1230 0 0 {name=l_R1B_m sig_type=std_logic lab=tap_p2}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=R1C w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter; its taps let the body follow the window"}
+C {lab_pin.sym} 400 1170 0 0 {name=l_R1C_p sig_type=std_logic lab=tap_p2}
+C {lab_pin.sym} 400 1230 0 0 {name=l_R1C_m sig_type=std_logic lab=tap_p3}
+C {sg13g2_pr/rhigh.sym} 600 1200 0 0 {name=R1D w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter; its taps let the body follow the window"}
+C {lab_pin.sym} 600 1170 0 0 {name=l_R1D_p sig_type=std_logic lab=tap_p3}
+C {lab_pin.sym} 600 1230 0 0 {name=l_R1D_m sig_type=std_logic lab=mid}
+C {sg13g2_pr/rhigh.sym} 800 1200 0 0 {name=R2A w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter of 4 Mohm, light load on the node"}
+C {lab_pin.sym} 800 1170 0 0 {name=l_R2A_p sig_type=std_logic lab=outn}
+C {lab_pin.sym} 800 1230 0 0 {name=l_R2A_m sig_type=std_logic lab=tap_n1}
+C {sg13g2_pr/rhigh.sym} 1000 1200 0 0 {name=R2B w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter; its taps let the body follow the window"}
+C {lab_pin.sym} 1000 1170 0 0 {name=l_R2B_p sig_type=std_logic lab=tap_n1}
+C {lab_pin.sym} 1000 1230 0 0 {name=l_R2B_m sig_type=std_logic lab=tap_n2}
+C {sg13g2_pr/rhigh.sym} 1200 1200 0 0 {name=R2C w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter; its taps let the body follow the window"}
+C {lab_pin.sym} 1200 1170 0 0 {name=l_R2C_p sig_type=std_logic lab=tap_n2}
+C {lab_pin.sym} 1200 1230 0 0 {name=l_R2C_m sig_type=std_logic lab=tap_n3}
+C {sg13g2_pr/rhigh.sym} 1400 1200 0 0 {name=R2D w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1 comment="sense, a quarter; its taps let the body follow the window"}
+C {lab_pin.sym} 1400 1170 0 0 {name=l_R2D_p sig_type=std_logic lab=tap_n3}
+C {lab_pin.sym} 1400 1230 0 0 {name=l_R2D_m sig_type=std_logic lab=mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M32 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 20 1370 0 0 {name=l_M32_d sig_type=std_logic lab=tap_p1}
+C {lab_pin.sym} -20 1400 0 0 {name=l_M32_g sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 20 1430 0 0 {name=l_M32_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 20 1400 0 0 {name=l_M32_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=M33 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 220 1430 0 0 {name=l_M33_d sig_type=std_logic lab=tap_p1}
+C {lab_pin.sym} 180 1400 0 0 {name=l_M33_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 220 1370 0 0 {name=l_M33_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 220 1400 0 0 {name=l_M33_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M34 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 420 1370 0 0 {name=l_M34_d sig_type=std_logic lab=tap_p2}
+C {lab_pin.sym} 380 1400 0 0 {name=l_M34_g sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 420 1430 0 0 {name=l_M34_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 420 1400 0 0 {name=l_M34_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=M35 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 620 1430 0 0 {name=l_M35_d sig_type=std_logic lab=tap_p2}
+C {lab_pin.sym} 580 1400 0 0 {name=l_M35_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 620 1370 0 0 {name=l_M35_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 620 1400 0 0 {name=l_M35_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=M36 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 820 1370 0 0 {name=l_M36_d sig_type=std_logic lab=tap_p3}
+C {lab_pin.sym} 780 1400 0 0 {name=l_M36_g sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 820 1430 0 0 {name=l_M36_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 820 1400 0 0 {name=l_M36_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1400 0 0 {name=M37 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 1020 1430 0 0 {name=l_M37_d sig_type=std_logic lab=tap_p3}
+C {lab_pin.sym} 980 1400 0 0 {name=l_M37_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 1020 1370 0 0 {name=l_M37_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1020 1400 0 0 {name=l_M37_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M38 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 1220 1370 0 0 {name=l_M38_d sig_type=std_logic lab=tap_n1}
+C {lab_pin.sym} 1180 1400 0 0 {name=l_M38_g sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 1220 1430 0 0 {name=l_M38_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1220 1400 0 0 {name=l_M38_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=M39 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 1420 1430 0 0 {name=l_M39_d sig_type=std_logic lab=tap_n1}
+C {lab_pin.sym} 1380 1400 0 0 {name=l_M39_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 1420 1370 0 0 {name=l_M39_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1420 1400 0 0 {name=l_M39_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=M40 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 1620 1370 0 0 {name=l_M40_d sig_type=std_logic lab=tap_n2}
+C {lab_pin.sym} 1580 1400 0 0 {name=l_M40_g sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 1620 1430 0 0 {name=l_M40_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1620 1400 0 0 {name=l_M40_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=M41 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 1820 1430 0 0 {name=l_M41_d sig_type=std_logic lab=tap_n2}
+C {lab_pin.sym} 1780 1400 0 0 {name=l_M41_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 1820 1370 0 0 {name=l_M41_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1820 1400 0 0 {name=l_M41_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=M42 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 2020 1370 0 0 {name=l_M42_d sig_type=std_logic lab=tap_n3}
+C {lab_pin.sym} 1980 1400 0 0 {name=l_M42_g sig_type=std_logic lab=sense_on}
+C {lab_pin.sym} 2020 1430 0 0 {name=l_M42_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 2020 1400 0 0 {name=l_M42_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=M43 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="tap short, minimum for the least injection"}
+C {lab_pin.sym} 2220 1430 0 0 {name=l_M43_d sig_type=std_logic lab=tap_n3}
+C {lab_pin.sym} 2180 1400 0 0 {name=l_M43_g sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 2220 1370 0 0 {name=l_M43_s sig_type=std_logic lab=mid}
+C {lab_pin.sym} 2220 1400 0 0 {name=l_M43_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X comment="sense bypass, loop zero; the taps keep the mid column away from the outputs"}
 C {lab_pin.sym} 400 -30 0 0 {name=l_C1_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 30 0 0 {name=l_C1_m sig_type=std_logic lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X comment="sense bypass, loop zero; the drawn mid column adds about 29 fF to outn"}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X comment="sense bypass, loop zero"}
 C {lab_pin.sym} 600 -30 0 0 {name=l_C2_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 30 0 0 {name=l_C2_m sig_type=std_logic lab=mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="error pair, sense side"}
