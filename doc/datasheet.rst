@@ -11,8 +11,9 @@ is held through power-down.
 
 Every figure below comes from ngspice, from the run named with it. The OTA and the CMFB are
 drawn, and the filter and the tuner simulate their extracted netlists; the other blocks are
-simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast
-(ff, 1.32 V, 85 C, bcs passives).
+simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives), fast (ff, 1.32 V, 85 C, bcs passives), slow_hot (ss, 1.08 V, 85 C, wcs passives) and
+fast_cold (ff, 1.32 V, -40 C, bcs passives).
 
 Pins
 ----
@@ -95,11 +96,10 @@ the run that made them. The main departures from the specification at this stage
   code 120 the OTA's gain falls to 12 to 15 dB and its loads lose headroom, so the cutoff stops
   rising.
 - Power-down draws about 2 uA at fast, against 1 uA. Most of it is the leakage of the
-  controller's kit cells, and the analog part draws 295 nA.
+  controller's kit cells, and the analog part draws 299 nA.
 - The OTA's DC gain is 12 to 23 dB, against the 34 dB that its budget asks. The filter
   capacitors are drawn for the shape at the three corners' calibrated codes, and the passband
   gain is about -2 dB.
-- Wake from power-down at slow takes longer than 300 ns on the drawn cells.
 
 Curves
 ------
@@ -115,6 +115,7 @@ Curves
 
 .. figure:: wake.png
 
-   Wake-up after 100 us of power-down with the clock stopped, at tt (startup testbench).
+   Wake-up after 100 us of power-down with the clock stopped, at tt (startup testbench). The
+   wake after 20 us and from the fully leaked state settles in about the same time.
 
 The plots are written by ``doc/plots.py`` from the data files of a signoff run.

@@ -12,21 +12,24 @@ Calibration over mismatch
 -------------------------
 
 ``make record-calibrated-mismatch`` runs the calibrated testbench over the ten mismatch samples
-of cutoff_calibrated_mismatch at slow and at fast (commit 67c936f, extracted OTA and CMFB).
+of cutoff_calibrated_mismatch at slow and at fast (commit 51fba04, extracted OTA and CMFB with
+every resistor segment kept).
 
 =======  ==================  ===========  ==================  ===================  ========
 corner   calibrated cutoff   codes        nominal             response error       verdict
 =======  ==================  ===========  ==================  ===================  ========
-slow     9.69 to 10.11 MHz   127 to 178   9.87 MHz, code 127  0.22 to 0.93 dB      met
-fast     9.55 to 10.13 MHz   41 to 52     9.78 MHz, code 45   0.26 to 0.48 dB      met
+slow     9.48 to 10.34 MHz   110 to 167   9.94 MHz, code 127  0.34 to 0.83 dB      missed
+fast     9.16 to 9.86 MHz    34 to 47     9.73 MHz, code 43   0.11 to 0.40 dB      missed
 =======  ==================  ===========  ==================  ===================  ========
 
-The cutoff spreads 0.15 MHz (slow) and 0.20 MHz (fast) at 1 sigma. The lowest fast sample
-(sample 1, 9.55 MHz) leaves 0.5 % to the limit. At slow the shape error of the mismatch samples
-reaches 0.93 dB, against the 0.5 dB that response_error_db asks at the nominal corners only,
-because the searches end at codes up to 178, where the OTA's gain is lower than at the code the
-capacitor ratios were set for. The commit 7c7d553 run on the schematics read 9.63 to 10.29 MHz at
-slow and 9.40 to 9.88 MHz at fast.
+The cutoff spreads 0.22 MHz (slow) and 0.20 MHz (fast) at 1 sigma. Sample 8 is the lowest at tt,
+slow and fast alike (codes 60, 110 and 34, and 9.53 MHz at tt), so one mismatch draw moves the
+replica's decision at every corner; the device that does it is not identified. The draws differ
+from those of the commit 67c936f run (slow 9.69 to 10.11 MHz, fast 9.55 to 10.13 MHz), because
+the CMFB has more devices since, so the samples cannot be compared one by one. At slow the
+shape error of the mismatch samples reaches 0.83 dB, against the 0.5 dB that response_error_db
+asks at the nominal corners only, because the searches end at codes up to 167, where the OTA's
+gain is lower than at the code the capacitor ratios were set for.
 
 Code extremes
 -------------
@@ -135,6 +138,7 @@ Power-down current by branch
 ----------------------------
 
 ``make leakage`` lists every analog branch's current at ff, 1.32 V and 85 C (design notes,
-Power-down current by branch). At commit 3d5b194 (schematic) it read 295 nA in total against
-0.3 uA: bias 23.4, DAC 33.7, the filter's eight OTAs, four CMFBs and supply switch 167.0, replica
-26.5, replica OTA 7.1, its CMFB 23.6 and comparator 14.0 nA.
+Power-down current by branch). At commit 51fba04 (schematic) it read 299 nA in total against
+0.3 uA: bias 26.4, DAC 33.7, the filter's eight OTAs, four CMFBs and supply switch 167.3, replica
+26.5, replica OTA 7.1, its CMFB 23.7 and comparator 14.0 nA. The bias block draws 3 nA more than at
+commit 3d5b194 (23.4 nA), since when its ibias switches gained their PMOS halves.

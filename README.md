@@ -20,49 +20,52 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-Figures from `signoff run signoff/faiquad.toml` in the CI run of commit fefe7d5 on a clean clone.
-Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout (reduced by
-`make reduced`), and the bias, DAC, replica and comparator from their schematics; the source
-column says "extracted" for that mix. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
-passives), fast (ff, 1.32 V, 85 C, bcs passives). The tuning rows also run at the other end of
-the temperature range, given as -40 C / 85 C, and so do bias_startup and vcm_stability. Every
-testbench's board has 1 pF on the ibias pin.
+Figures from `signoff sim` of each testbench of signoff/faiquad.toml at each corner on commit
+51fba04. Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
+(reduced by `make reduced`, with every drawn resistor segment kept), and the bias, DAC, replica
+and comparator from their schematics; the source column says "extracted" for that mix. Corners:
+tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs
+passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The tuning
+rows, bias_startup and vcm_stability run at tt, slow and fast at both ends of the temperature
+range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin.
 
-| row | limit | tt | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.4 dB | 24.4 dB | 28.2 dB | extracted | met |
-| cutoff_calibrated | 9.5 to 10.5 MHz | 10.12 MHz | 9.87 MHz | 9.78 MHz | extracted | met |
-| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.93 to 10.43 MHz | | | extracted | met |
-| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 9.99 MHz | 9.19 MHz | 10.76 MHz | extracted | reported |
-| tuning_range_low, code 0 | at most 9.5 MHz | 7.24 / 5.56 MHz | 5.97 / 4.61 MHz | 8.84 / 6.71 MHz | extracted | met |
-| tuning_range_high, code 255 | at least 10.5 MHz | 13.09 / 9.48 MHz | 9.62 / 8.70 MHz | 16.91 / 12.16 MHz | extracted | missed, pending |
-| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.999 / 0.985 | 0.984 / 0.982 | 1.011 / 0.990 | extracted | missed, pending |
-| ota_gain, at the code of 10 MHz | at least 34 dB | 21.8 dB / none | none / none | 22.6 / 20.1 dB | extracted | missed, pending |
-| response_error_db, calibrated response shape | at most 0.5 dB | 0.20 dB | 0.37 dB | 0.35 dB | extracted | met |
-| calibration_time | at most 2 us | 1.91 us | 1.91 us | 1.91 us | extracted | met |
-| wake_time, after 100 us of power-down | at most 300 ns | 232 ns | 321 ns | 244 ns | extracted | missed at slow, pending |
-| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -71.3 dBc | -57.7 dBc | -70.5 dBc | extracted | met |
-| hd3_typical (stretch) | at most -60 dBc | -71.3 dBc | | | extracted | met |
-| noise, 100 kHz to 10 MHz | at most 300 uVrms | 265 uVrms | 235 uVrms | 289 uVrms | extracted | met |
-| supply_current | at most 3 mA | 2.49 mA | | | extracted | met |
-| powerdown_current | at most 1 uA | | | 2.00 uA | extracted | missed, pending |
-| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 76.3 deg | 75.1 deg | 77.3 deg | extracted | met |
-| bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.035 / 0.004 mV | 0.003 / 0.005 mV | 0.014 / 0.001 mV | extracted | met |
-| vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 57.7 / 60.3 deg | 58.3 / 61.1 deg | 59.0 / 59.6 deg | extracted | met |
-| model_agreement, logic_bench, logic_reset, flow_* | | | | | | not built, pending |
+| row | limit | tt | slow | fast | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|---|
+| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.2 dB | 24.0 dB | 28.0 dB | 17.7 dB | 28.4 dB | missed at slow_hot, pending |
+| cutoff_calibrated | 9.5 to 10.5 MHz | 10.13 MHz | 9.94 MHz | 9.73 MHz | 8.74 MHz | 10.39 MHz | missed at slow_hot, pending |
+| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.53 to 10.40 MHz | | | | | met |
+| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.05 MHz | 9.24 MHz | 10.81 MHz | 7.18 MHz | 13.98 MHz | reported |
+| tuning_range_low, code 0 | at most 9.5 MHz | 7.25 / 5.55 MHz | 5.98 / 4.60 MHz | 8.87 / 6.70 MHz | | | met |
+| tuning_range_high, code 255 | at least 10.5 MHz | 13.22 / 9.54 MHz | 9.69 / 8.74 MHz | 17.08 / 12.26 MHz | | | missed, pending |
+| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.999 / 0.986 | 0.984 / 0.983 | 1.010 / 0.990 | | | missed, pending |
+| ota_gain, at the code of 10 MHz | at least 34 dB | 21.9 dB / none | 17.6 dB / none | 22.7 / 20.1 dB | | | missed, pending |
+| response_error_db, calibrated response shape | at most 0.5 dB | 0.15 dB | 0.39 dB | 0.25 dB | 1.45 dB | 0.94 dB | missed at slow_hot and fast_cold, pending |
+| calibration_time | at most 2 us | 1.91 us | 1.91 us | 1.91 us | not measured | 1.91 us | missed at slow_hot, pending |
+| wake_time, after 100 us of power-down | at most 300 ns | 235 ns | 262 ns | 225 ns | 920 ns | 224 ns | missed at slow_hot, pending |
+| wake_time_20us, after 20 us of power-down | at most 300 ns | 236 ns | 262 ns | 225 ns | 916 ns | 224 ns | missed at slow_hot, pending |
+| wake_time_leaked, from the fully leaked state | at most 300 ns | 233 ns | 259 ns | 245 ns | 923 ns | 231 ns | missed at slow_hot, pending |
+| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -71.9 dBc | -56.7 dBc | -66.7 dBc | -37.0 dBc | -48.6 dBc | missed at slow_hot and fast_cold, pending |
+| hd3_typical (stretch) | at most -60 dBc | -71.9 dBc | | | | | met |
+| noise, 100 kHz to 10 MHz | at most 300 uVrms | 264 uVrms | 234 uVrms | 287 uVrms | 182 uVrms | 218 uVrms | met |
+| supply_current | at most 3 mA | 2.46 mA | | | | | met |
+| powerdown_current | at most 1 uA | | | 2.00 uA | | | missed, pending |
+| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 71.9 deg | 69.5 deg | 74.0 deg | 73.7 deg | 70.0 deg | met |
+| bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.023 / 0.005 mV | 0.002 / 0.005 mV | 0.010 / 0.002 mV | | | met |
+| vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 59.5 / 61.6 deg | 59.9 / 62.2 deg | 60.7 / 60.9 deg | | | met |
+| model_agreement, logic_bench, logic_reset, flow_* | | | | | | | not built, pending |
 
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
-24570 um2, cmfb_stability_drawn from 72.2 deg up, in the same CI run. The CI run of commit e2e4d8c
-on a clean clone, alone on 8 cores, gave the same figures in 23 min 22 s; its slowest testbench
-is powerdown (about 11 min at fast).
+28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast.
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
-gain row has no figure there. The calibrated cutoff sits 1.2 % high at tt and 1.3 % and 2.2 %
-low at slow and fast, which is the systematic error of the calibration at each corner. The
-analog part draws 295 nA of the power-down current at fast (make leakage, schematic), and the
-rest is the synthesised controller's leakage. The records in doc/records.rst show where the
-calibration does not hold (a planted replica offset, the comparator's offset, the crossings of
-the passives) and where it does (mismatch at slow and fast).
+gain row has no figure there. At slow_hot no code reaches 10 MHz: the search ends at code 255,
+where the OTA's loads are out of saturation, and the filter's gain and settling fail with it. The
+calibrated cutoff sits 1.3 % high at tt and 0.6 % and 2.7 % low at slow and fast, which is the
+systematic error of the calibration at each corner. The analog part draws 299 nA of the
+power-down current at fast (make leakage, schematic, commit 51fba04), and the rest is the
+synthesised controller's leakage. The records in doc/records.rst show where the calibration does
+not hold (a planted replica offset, the comparator's offset, the crossings of the passives,
+mismatch at slow and fast).
 
 The noise is the filter's, from .noise with the calibrated code held. The calibration and wake
 figures come from the co-simulated controller driving the transistors through the kit's buffer
