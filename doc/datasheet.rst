@@ -95,6 +95,9 @@ the run that made them. The main departures from the specification at this stage
 - At the highest code the cutoff stays below 10.5 MHz at slow and at tt and 85 C. Above about
   code 120 the OTA's gain falls to 12 to 15 dB and its loads lose headroom, so the cutoff stops
   rising.
+- At ss, 1.08 V and 85 C (slow_hot) no code reaches 10 MHz, so the search ends at code 255,
+  which raises cal_err. The calibrated cutoff is then 8.74 MHz, hd3 is -37.0 dBc and a wake takes
+  about 920 ns (signoff sim on commit 51fba04).
 - Power-down draws about 2 uA at fast, against 1 uA. Most of it is the leakage of the
   controller's kit cells, and the analog part draws 299 nA.
 - The OTA's DC gain is 12 to 23 dB, against the 34 dB that its budget asks. The filter
