@@ -55,7 +55,9 @@ range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin.
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | | not built, pending |
 
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
-28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast.
+28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run of commit
+ff20ff9 on a clean clone with an empty HOME gave the same figures (faiquad SIGNOFF OPEN, ota_cmfb
+SIGNOFF PASS, 76 tests) in 28 min 53 s on 8 cores.
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
 gain row has no figure there. At slow_hot no code reaches 10 MHz: the search ends at code 255,
