@@ -87,10 +87,14 @@ STARTUP_SLEEPS = (
 LEAKED_WAKE_AT = 200e-9
 
 
+def settling_signals(out, common):
+    """The calibration's settling: differential output within 1 %, common mode within 10 mV."""
+    return {"output": (out, 0.01, 0.0), "common mode": (common, 0.0, 0.010)}
+
+
 def wake_settling(time, out, common, wake_at, run_until):
     """Wake time against the levels of the run's last 100 ns."""
-    signals = {"output": (out, 0.01, 0.0), "common mode": (common, 0.0, 0.010)}
-    return settled_after(time, signals, wake_at, run_until, run_until - 100e-9)[1]
+    return settled_after(time, settling_signals(out, common), wake_at, run_until, run_until - 100e-9)[1]
 
 
 def startup_figures(directory, sleeps=STARTUP_SLEEPS):
@@ -98,7 +102,7 @@ def startup_figures(directory, sleeps=STARTUP_SLEEPS):
     data = read_wrdata(os.path.join(directory, "startup.dat"))
     time = column(data, "time")
     out, common = column(data, "out"), column(data, "common")
-    signals = {"output": (out, 0.01, 0.0), "common mode": (common, 0.0, 0.010)}
+    signals = settling_signals(out, common)
     first_sleep = sleeps[0][1]
     figures, errors = {}, []
 
