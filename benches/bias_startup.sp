@@ -83,7 +83,7 @@ foreach code 0 255
     alterparam codebit$bit = $&value
   end
   reset
-  tran 0.1n 1.3u
+  tran 0.5n 1.3u
   wrdata bias_startup_step_{$code}.dat v(vcm)
 end
 .endc
