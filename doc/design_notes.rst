@@ -150,6 +150,50 @@ Filter capacitors for the shape over corners
    0.17 dB, and the drawn set of 0.457 and 1.84 (A at 0.95 and B at 0.92 of the earlier ratios)
    gave 0.17, 0.45 and 0.34 dB at tt, slow and fast.
 
+HD3 over the supply and temperature crossings
+   With the search's own code, hd3 misses -50 dBc at the cold end of fast and at the hot end of
+   the low supply (hd3 testbench, extracted OTA and CMFB). Two causes were found in an operating
+   point of the core at the held code (schematic OTA). At ff, 1.32 V, -40 C and code 13 the
+   auxiliary pair carries 5.5 uA with Vgs - Vth of 38 mV, in weak inversion, so its third-order
+   term no longer follows the main pair's. At tt, 1.08 V, 85 C and code 127 the loads stand 93 mV
+   beyond Vdsat at rest while the outputs swing about 0.1 V a side, and the tails 35 mV. A
+   separate supply 0.15 V above vdd for the loads alone gave -58.1 dBc there (from -43.5) and
+   -60.6 dBc at ss, 1.32 V, 85 C and code 191 (from -47.7), and left ff, 1.32 V, -40 C at -48.7.
+   The hot crossings are therefore set by the loads' headroom.
+
+   Three changes were simulated in a testbench of the analog core with the code held at the code
+   that the search found on the OTA in use, 2 us from the operating point and hd3 over two periods
+   from 1 us. It gives the hd3 testbench's figures within 0.1 dB at those codes. The first doubled
+   the tails (64u and 10u) with the DAC's diode and the bias's two ntail mirrors, so that every
+   current stayed. The second set the auxiliary tails to 4.5, 5.5 and 6 um. The third doubled the
+   tails and the loads (240u/1u) and set the auxiliary tails to 11 or 10.5 um. Figures in dBc, at
+   the codes in brackets, extracted:
+
+   ==============================  =====  =====  =====  ========  ========  ========  ========  ========
+   OTA                             tt     slow   fast   ff 1.32   tt 1.32   ff 1.08   tt 1.08   ss 1.32
+                                   (75)   (127)  (43)   -40 (13)  -40 (41)  -40 (25)  85 (127)  85 (191)
+   ==============================  =====  =====  =====  ========  ========  ========  ========  ========
+   in use (aux tails 5 um)         -71.8  -56.7  -66.7  -48.6     -49.6     -53.6     -43.4     -47.6
+   aux tails 4.5 um                -59.6  -59.0  -61.4  -47.3     -44.4     -48.7     -43.9     -48.1
+   aux tails 5.5 um                -59.0  -53.6  -56.7  -47.7     -63.3     -59.3     -42.9     -47.2
+   aux tails 6 um                  -54.3  -51.6  -52.4  -44.6     -54.5     -49.6     -42.6     -46.9
+   tails doubled                   -69.8  -56.3  -65.3  -51.0     -49.5     -52.5     -41.7     -45.6
+   tails and loads doubled         -71.6  -59.1  -65.8  -50.9     -49.3     -52.2     -46.5     -51.1
+   same, aux tails 11 um           -59.2  -55.0  -56.8  -50.8     -62.2     -62.1     -46.0     -50.6
+   same, aux tails 10.5 um         -63.3  -56.7  -59.9  -51.5     -53.9     -57.0     -46.2     -50.9
+   ==============================  =====  =====  =====  ========  ========  ========  ========  ========
+
+   No auxiliary width reaches -50 dBc at ff, 1.32 V, -40 C, and the doubled tails alone did not
+   help the hot crossings. The last row was run through the hd3 testbench with its own search at
+   every corner and crossing. It met -50 dBc everywhere except at slow_hot (-35.8 dBc at code 255)
+   and at tt, 1.08 V, 85 C (-47.0 dBc at code 123, where the filter sits below 9 MHz), with
+   -51.5 dBc at fast_cold and -63.5 dBc at tt. At fast, however, the calibrated testbench read
+   308 uVrms of noise against 300 and a response error of 0.52 dB against 0.5 (0.33 dB at tt,
+   from 0.15). The wider tails and loads have more gm at the same current, so they put more noise
+   current on the outputs. The change was not adopted, because both rows hold at fast on the OTA
+   in use. The low-supply hot crossings also stay tied to tuning_range_high, because there the search
+   ends where the filter is below 10 MHz.
+
 CMFB
 ----
 
