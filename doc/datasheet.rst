@@ -98,6 +98,10 @@ the run that made them. The main departures from the specification at this stage
 - At ss, 1.08 V and 85 C (slow_hot) no code reaches 10 MHz, so the search ends at code 255,
   which raises cal_err. The calibrated cutoff is then 8.74 MHz, hd3 is -37.0 dBc and a wake takes
   about 920 ns (signoff sim on commit 51fba04).
+- hd3 misses -50 dBc at the cold end of the fast corner and at the hot end of the low supply:
+  -48.6 dBc at fast_cold (code 13), -49.6 dBc at tt, 1.32 V, -40 C, -43.4 dBc at tt, 1.08 V,
+  85 C and -47.6 dBc at ss, 1.32 V, 85 C (signoff sim on commit d09d43b). At the low codes the
+  auxiliary pair leaves strong inversion, and at the high codes the loads lose headroom.
 - Power-down draws about 2 uA at fast, against 1 uA. Most of it is the leakage of the
   controller's kit cells, and the analog part draws 299 nA.
 - The OTA's DC gain is 12 to 23 dB, against the 34 dB that its budget asks. The filter

@@ -20,8 +20,7 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-Figures from `signoff sim` of each testbench of signoff/faiquad.toml at each corner on commit
-51fba04. Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
+Figures from the CI run of commit 3cb14bd (`signoff run signoff/faiquad.toml` on a clean clone). Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
 (reduced by `make reduced`, with every drawn resistor segment kept), and the bias, DAC, replica
 and comparator from their schematics; the source column says "extracted" for that mix. Corners:
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs
@@ -31,7 +30,7 @@ range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin.
 
 | row | limit | tt | slow | fast | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.2 dB | 24.0 dB | 28.0 dB | 17.7 dB | 28.4 dB | missed at slow_hot, pending |
+| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.3 dB | 24.1 dB | 28.2 dB | 17.9 dB | 28.6 dB | missed at slow_hot, pending |
 | cutoff_calibrated | 9.5 to 10.5 MHz | 10.13 MHz | 9.94 MHz | 9.73 MHz | 8.74 MHz | 10.39 MHz | missed at slow_hot, pending |
 | cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.53 to 10.40 MHz | | | | | met |
 | cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.05 MHz | 9.24 MHz | 10.81 MHz | 7.18 MHz | 13.98 MHz | reported |
@@ -54,10 +53,20 @@ range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin.
 | vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 59.5 / 61.6 deg | 59.9 / 62.2 deg | 60.7 / 60.9 deg | | | met |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | | not built, pending |
 
+hd3 at the crossings of the supply and temperature ends, from the same run, with the code of
+each run's own search in brackets. The rows are hd3_crossings_typical (tt), hd3_crossings_slow
+(slow transistors and wcs passives) and hd3_crossings_fast (fast transistors and bcs passives),
+each at most -50 dBc. The cells marked hd3 are the hd3 row's corners above.
+
+| transistors | 1.08 V, -40 C | 1.32 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C | status |
+|---|---|---|---|---|---|
+| tt | -59.1 dBc (73) | -49.6 dBc (41) | -43.4 dBc (127) | -61.1 dBc (94) | missed, pending |
+| slow | hd3 | -77.6 dBc (99) | hd3 | -47.6 dBc (191) | missed, pending |
+| fast | -53.6 dBc (25) | hd3 | -59.6 dBc (57) | hd3 | met |
+
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
-28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run of commit
-ff20ff9 on a clean clone with an empty HOME gave the same figures (faiquad SIGNOFF OPEN, ota_cmfb
-SIGNOFF PASS, 76 tests) in 28 min 53 s on 8 cores.
+28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run took 29 min
+25 s on 8 cores with an empty HOME (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests).
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
 gain row has no figure there. At slow_hot no code reaches 10 MHz: the search ends at code 255,
