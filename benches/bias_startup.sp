@@ -65,12 +65,12 @@ let ntail_reference = v(xcore.ntail)
 wrdata bias_startup_op.dat vcm_reference ntail_reference
 alterparam ramp = 1
 reset
-tran 0.5n 3u
+tran 1n 3u
 wrdata bias_startup_ramp.dat v(vcm) v(xcore.ntail) v(xcore.iref) v(vdd)
 alterparam ramp = 0
 alterparam sleep = 1
 reset
-tran 0.5n 1.2u
+tran 1n 1.2u
 wrdata bias_startup_wake.dat v(vcm) v(xcore.ntail) v(xcore.iref) v(pd)
 
 * vcm steps at the ends of the code range
