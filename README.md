@@ -20,7 +20,7 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-Figures from the CI run of commit 3cb14bd (`signoff run signoff/faiquad.toml` on a clean clone). Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
+Figures from the CI run of commit 711693c (`signoff run signoff/faiquad.toml` on a clean clone). Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
 (reduced by `make reduced`, with every drawn resistor segment kept), and the bias, DAC, replica
 and comparator from their schematics; the source column says "extracted" for that mix. Corners:
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs
@@ -30,7 +30,7 @@ range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin.
 
 | row | limit | tt | slow | fast | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.3 dB | 24.1 dB | 28.2 dB | 17.9 dB | 28.6 dB | missed at slow_hot, pending |
+| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.5 dB | 24.3 dB | 28.4 dB | 18.0 dB | 28.8 dB | missed at slow_hot, pending |
 | cutoff_calibrated | 9.5 to 10.5 MHz | 10.13 MHz | 9.94 MHz | 9.73 MHz | 8.74 MHz | 10.39 MHz | missed at slow_hot, pending |
 | cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 9.53 to 10.40 MHz | | | | | met |
 | cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.05 MHz | 9.24 MHz | 10.81 MHz | 7.18 MHz | 13.98 MHz | reported |
@@ -40,14 +40,14 @@ range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin.
 | ota_gain, at the code of 10 MHz | at least 34 dB | 21.9 dB / none | 17.6 dB / none | 22.7 / 20.1 dB | | | missed, pending |
 | response_error_db, calibrated response shape | at most 0.5 dB | 0.15 dB | 0.39 dB | 0.25 dB | 1.45 dB | 0.94 dB | missed at slow_hot and fast_cold, pending |
 | calibration_time | at most 2 us | 1.91 us | 1.91 us | 1.91 us | not measured | 1.91 us | missed at slow_hot, pending |
-| wake_time, after 100 us of power-down | at most 300 ns | 235 ns | 262 ns | 225 ns | 920 ns | 224 ns | missed at slow_hot, pending |
-| wake_time_20us, after 20 us of power-down | at most 300 ns | 236 ns | 262 ns | 225 ns | 916 ns | 224 ns | missed at slow_hot, pending |
-| wake_time_leaked, from the fully leaked state | at most 300 ns | 233 ns | 259 ns | 245 ns | 923 ns | 231 ns | missed at slow_hot, pending |
+| wake_time, after 100 us of power-down | at most 300 ns | 235 ns | 261 ns | 224 ns | 921 ns | 227 ns | missed at slow_hot, pending |
+| wake_time_20us, after 20 us of power-down | at most 300 ns | 235 ns | 261 ns | 224 ns | 917 ns | 227 ns | missed at slow_hot, pending |
+| wake_time_leaked, from the fully leaked state | at most 300 ns | 236 ns | 258 ns | 261 ns | 926 ns | 242 ns | missed at slow_hot, pending |
 | hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -71.9 dBc | -56.7 dBc | -66.7 dBc | -37.0 dBc | -48.6 dBc | missed at slow_hot and fast_cold, pending |
 | hd3_typical (stretch) | at most -60 dBc | -71.9 dBc | | | | | met |
 | noise, 100 kHz to 10 MHz | at most 300 uVrms | 264 uVrms | 234 uVrms | 287 uVrms | 182 uVrms | 218 uVrms | met |
 | supply_current | at most 3 mA | 2.46 mA | | | | | met |
-| powerdown_current | at most 1 uA | | | 2.00 uA | | | missed, pending |
+| powerdown_current | at most 1 uA | | | 1.96 uA | | | missed, pending |
 | cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 71.9 deg | 69.5 deg | 74.0 deg | 73.7 deg | 70.0 deg | met |
 | bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.023 / 0.005 mV | 0.002 / 0.005 mV | 0.010 / 0.002 mV | | | met |
 | vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 59.5 / 61.6 deg | 59.9 / 62.2 deg | 60.7 / 60.9 deg | | | met |
@@ -65,8 +65,8 @@ each at most -50 dBc. The cells marked hd3 are the hd3 row's corners above.
 | fast | -53.6 dBc (25) | hd3 | -59.6 dBc (57) | hd3 | met |
 
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
-28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run took 29 min
-25 s on 8 cores with an empty HOME (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests).
+28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run took 24 min
+44 s on 8 cores with an empty HOME (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests).
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
 gain row has no figure there. At slow_hot no code reaches 10 MHz: the search ends at code 255,
