@@ -30,7 +30,7 @@ vrstn rst_n_src 0 pwl(0 0 100n 0 100.1n {vdd})
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 vpd pd_src 0 0
 .ic v(xdut.xcore.xtuner.xcomparator.hold_p)=0 v(xdut.xcore.xtuner.xcomparator.hold_n)={vdd}
-* steps of at most 1 ns, as in the hd3 testbench
+* steps of at most 1 ns
 .tran 1n %g
 .control
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)

@@ -19,7 +19,7 @@ vpd pd_src 0 0
 * a powered-up comparator holds one state, and a balanced hold latch draws current
 .ic v(xdut.xcore.xtuner.xcomparator.hold_p)=0 v(xdut.xcore.xtuner.xcomparator.hold_n)={vdd}
 
-* steps of at most 1 ns: hd3 moves by 0.01 dB and the rejection by 0.2 dB against 0.2 ns at tt
+* steps of at most 1 ns
 .tran 1n 3.5u
 .control
 save v(outp) v(outn) v(sigp) v(sign) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)

@@ -14,7 +14,7 @@ vrstn rst_n_src 0 pwl(0 0 100n 0 100.1n {vdd})
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 vpd pd_src 0 0
 
-* steps of at most 1 ns: hd3 moves by 0.01 dB and the rejection by 0.2 dB against 0.2 ns at tt
+* steps of at most 1 ns
 .tran 1n 3.5u
 .control
 save v(outp) v(outn) v(sigp) v(sign) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vdd)

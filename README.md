@@ -20,7 +20,8 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-Figures from the CI run of commit 711693c (`signoff run signoff/faiquad.toml` on a clean clone). Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
+Figures from the CI run of commit 711693c (`signoff run signoff/faiquad.toml` on a clean clone).
+Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
 (reduced by `make reduced`, with every drawn resistor segment kept), and the bias, DAC, replica
 and comparator from their schematics; the source column says "extracted" for that mix. Corners:
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs
