@@ -7,8 +7,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from faiquad import measure  # noqa: E402
-from faiquad.decks import inline, run_deck, with_code  # noqa: E402
+from faiquad.decks import run_deck  # noqa: E402
+from faiquad.held import filter_figures  # noqa: E402
 from faiquad.measure import MeasureError  # noqa: E402
 from faiquad.post import code_at, first_rise  # noqa: E402
 from faiquad.spicedata import column, read_wrdata  # noqa: E402
@@ -41,39 +41,6 @@ wrdata calibrate.dat v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code
 .endc
 .end
 """
-
-FILTER = """faiquad filter at code %d
-.include $ROOT/benches/levels.spice
-.include $ROOT/benches/harness.spice
-.include $ROOT/benches/core_fixed.spice
-
-* the analog core with the code held by the testbench
-vsigp sigp cmin dc 0 ac 0.5 0
-vsign sign cmin dc 0 ac 0.5 180
-.ac dec 40 10k 200meg
-.noise v(outp, outn) vsigp dec 40 100k 10meg
-.control
-set wr_singlescale
-set wr_vecnames
-run
-setplot ac1
-let gain_db = vdb(outp, outn)
-wrdata %s_ac.dat gain_db
-setplot noise1
-wrdata %s_noise.dat onoise_spectrum
-.endc
-.end
-"""
-
-
-def filter_figures(directory, name, code):
-    run_deck(directory, name, with_code(inline(FILTER % (code, name, name)), code))
-    response = read_wrdata(os.path.join(directory, name + "_ac.dat"))
-    freq, gain = column(response, "frequency"), column(response, "gain_db")
-    noise = read_wrdata(os.path.join(directory, name + "_noise.dat"))
-    total = measure.integrated_noise(column(noise, "frequency"), column(noise, "onoise_spectrum"), 100e3, 10e6)
-    return measure.cutoff_hz(freq, gain), measure.shape_error_db(freq, gain), total
-
 
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")

@@ -243,13 +243,11 @@ def bias_startup_figures(directory, release_at=200e-9, step_at=300e-9):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("function", "hd3", "tuning", "stability", "bias_startup"))
+    parser.add_argument("bench", choices=("hd3", "tuning", "stability", "bias_startup"))
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     try:
-        if arguments.bench == "function":
-            figures = function_figures(arguments.directory)
-        elif arguments.bench == "hd3":
+        if arguments.bench == "hd3":
             figures = hd3_figures(arguments.directory)
         elif arguments.bench == "tuning":
             figures = tuning_figures(arguments.directory)
