@@ -102,6 +102,10 @@ the run that made them. The main departures from the specification at this stage
   -48.6 dBc at fast_cold (code 13), -49.6 dBc at tt, 1.32 V, -40 C, -43.4 dBc at tt, 1.08 V,
   85 C and -47.6 dBc at ss, 1.32 V, 85 C (signoff sim on commit d09d43b). At the low codes the
   auxiliary pair leaves strong inversion, and at the high codes the loads lose headroom.
+- The calibrated cutoff leaves 9.5 to 10.5 MHz at the cold crossings of the supply and
+  temperature ends, 10.58 to 10.94 MHz at tt, ss and ff (signoff sim of function on commit
+  164952b), and at 85 C with the low supply at tt (8.77 MHz). The replica follows the OTA's Gm,
+  while the filter's cutoff also rises with the OTA's finite gain, which is highest when cold.
 - Power-down draws about 2 uA at fast, against 1 uA. Most of it is the leakage of the
   controller's kit cells, and the analog part draws 299 nA.
 - The OTA's DC gain is 12 to 23 dB, against the 34 dB that its budget asks. The filter

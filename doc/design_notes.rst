@@ -575,9 +575,62 @@ C_rep for two periods
 
 MSB trial at slow
    In the mismatch run at slow, 8 of 11 searches ended at code 127, because the first trial at
-   code 128 decided high. The filter's cutoff is 9.962 MHz at code 127 and 9.965 MHz at code 128
-   there, so the DAC has no gap at that carry, and the calibrated cutoff barely moves. The first
-   trial after start-up probably reads high at slow. This is not investigated.
+   code 128 decided high. The controller holds code 0 through the start-up cycles and steps to
+   code 128 one cycle before the first integration, so the first trial integrates while the tails
+   and vcm settle from a step of 0.22 V in vcm. At tt, 1.08 V, 85 C the first trial at code 128
+   held 83.6 mV where the later trials' values extrapolate to about 80.5 mV, decided high, and
+   the search ended at code 127 (8.77 MHz) although code 255 gives 9.90 MHz. A controller that
+   sets code 128 at the start, so that the analog wakes on it, held 79.6 mV in that first trial
+   (whole-chip testbench, extracted OTA and CMFB). It was run through the function and calibrated
+   testbenches and not adopted: at tt, 1.08 V, 85 C the search then ended at code 130 (8.76 MHz),
+   because the later trials read the replica's tracking error there (next note), and at slow it
+   ended at code 141 (10.00 MHz) with a response error of 0.72 dB against 0.5 (0.39 dB at code
+   127). Every other corner and crossing kept its code.
+
+Tracking over the supply and temperature crossings
+   The function testbench's cutoff at the held code reads 10.83 MHz at tt, -40 C and 9.44 MHz at
+   tt, 85 C (signoff sim on commit 164952b, extracted OTA and CMFB), with 10.58 to 10.94 MHz at
+   the other cold crossings. With the code held at 70, the .ac cutoff is 10.00, 11.34 and
+   8.85 MHz at tt 27, -40 and 85 C, the replica's held value 78.8, 86.0 and 72.3 mV, and one OTA
+   in the core's bias, its outputs driven differentially with their common mode left to its CMFB,
+   has a Gm of 151, 167 and 138 uS with a gain Gm/Go of 10.3, 11.2 and 9.3. The replica follows Gm within about
+   1 %, the filter does not. A filter with each OTA replaced by its measured Gm, Go and input
+   and output capacitance gives the transistor-level cutoff within a constant 4.3 to 5.8 % at
+   codes 70 and 130 and at both temperature ends, and its cutoff goes as Gm times Gm/Go to the
+   power 0.27: the OTAs' finite gain lowers both sections' Q, and each node X carries three OTA
+   outputs. Against the replica, which decides on Gm over C_rep, this moves the calibrated
+   cutoff up where the gain is high (cold, low codes) and down where it is low (hot, high codes).
+
+   The replica adds a supply term of its own. At the end of the first period the replica OTA's
+   outputs stand 25 mV (tt), 54 mV (tt, 1.08 V, -40 C) and 24 mV (tt, 1.32 V, -40 C) beyond the
+   plates, across the output switches, and the OTA's output conductance loses current on that
+   drop; the input after each chop swap settles with a loss of 0.9 % and 2.0 % of the
+   integrated input at tt and at 1.08 V, -40 C. In a replica testbench at each corner's 10 MHz
+   code (found by .ac), the held value reads against tt: -6.4 % at tt, -40 C, -7.0 % at 1.08 V
+   and -4.9 % at 1.32 V there, -7.5 % at ff, 1.08 V, -40 C, -4.8 % at fast_cold, -4.3 % at ss,
+   1.32 V, -40 C, +2.4 % at fast, +5.2 % at ff, 1.08 V, 85 C and +6.2 % at tt, 1.32 V, 85 C.
+
+   A replica whose integration loses charge on n OTA outputs of Go each loses about n times
+   (H/2)/vin over the gain, with H the held value and vin the OTA's input (80 mV), so matching the
+   filter's sensitivity takes n of about 5 at the present vin. Three mends were simulated:
+
+   - Dummy OTAs, inputs on vcm, on the replica OTA's outputs (2 and 4): the held value fell 16 %
+     at 2 and the errors stayed (-6.2 % at tt, -40 C, -10.2 % at 1.08 V, -40 C). Their output
+     capacitance is reversed at every chop swap, and that loss does not follow the gain. Output
+     switches four times as wide raised the held value 2.3 % at tt and made the 1.08 V, -40 C
+     error -9.9 %.
+   - Dummy OTAs on the plates, behind the output switches (1, 2 and 3): with 3 the errors became
+     -3.5 %, -5.9 %, -0.8 %, -4.4 %, 0.0 %, -1.8 %, +2.4 %, +0.6 % and +2.6 % in the order above,
+     but the held value drooped 12 % (66.6 to 58.1 mV) in the 40 ns between strobe and the latch.
+   - The same three, switched onto the plates except during the hold (C_rep 55.2 um square, the
+     tuner's supply switch at 200 fingers): the replica testbench read -5.1 % to +2.5 % with a
+     flat hold, but in the whole chip the plates' common mode swung 0.33 V above and below vcm in
+     the first trials, the held value read 6 mV at code 128 at tt, and the searches ended at codes
+     128 to 255 (12.2 MHz at tt, 1.08 V, -40 C). A second CMFB for the dummies, and then their
+     outputs on the plates during integration alone, still left the common mode 97 to 155 mV
+     high and held values of 21 to 29 mV at codes 128 to 224 at tt.
+
+   None was adopted. The dummies also add about 0.36 mA while the tuner runs.
 
 Comparator
 ----------

@@ -355,3 +355,8 @@ added here as their fixes land.
      - blocks wake_time
      - Tapped sense resistors, shorted in the wake window; transmission-gate ibias switches.
      - wake_time, wake_time_20us, wake_time_leaked
+   * - V4
+     - Calibrated cutoff 10.6 to 10.9 MHz at cold crossings: the replica follows Gm, the filter Gm times gain^0.27.
+     - misses cutoff_calibrated
+     - Not fixed; three replica mends and a first-trial fix recorded, not adopted.
+     - cutoff_crossings_*, cutoff_temperature_typical

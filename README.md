@@ -119,7 +119,7 @@ Netgen, KLayout, Yosys with read_slang, Python 3 with NumPy and pytest, and the 
 | layout/ | the Magic script that draws ota and cmfb, and the scripts that finish its GDS and reduce its extraction |
 | spice/ | levels above the leaves: biquad, filter, tuner, faiquad_core, faiquad, the OTAs' supply switch, and the controller's co-simulation wrapper |
 | rtl/ | cal_ctrl, the calibration controller |
-| benches/ | ngspice testbenches and the calibrated command |
+| benches/ | ngspice testbenches and the function, calibrated and startup commands |
 | faiquad/ | measurement code used by the testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
