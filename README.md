@@ -20,7 +20,7 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-Figures from the CI run of commit 711693c (`signoff run signoff/faiquad.toml` on a clean clone).
+Figures from the CI run of commit 0c8069e (`signoff run signoff/faiquad.toml` on a clean clone).
 Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
 (reduced by `make reduced`, with every drawn resistor segment kept), and the bias, DAC, replica
 and comparator from their schematics; the source column says "extracted" for that mix. Corners:
@@ -65,9 +65,29 @@ each at most -50 dBc. The cells marked hd3 are the hd3 row's corners above.
 | slow | hd3 | -77.6 dBc (99) | hd3 | -47.6 dBc (191) | missed, pending |
 | fast | -53.6 dBc (25) | hd3 | -59.6 dBc (57) | hd3 | met |
 
+The calibrated cutoff and the rejection at the same crossings, from the same run, with the code
+of each run's own search in brackets. Both come from the function testbench: it calibrates with
+the two tones on, then takes the filter's .ac cutoff at the code it held. The rows are
+cutoff_crossings_typical, cutoff_temperature_typical (tt at 1.2 V), cutoff_crossings_slow and
+cutoff_crossings_fast, each 9.5 to 10.5 MHz, and the function_ rows of the same names, each at
+least 20 dB. Every rejection is met (24.1 to 27.3 dB). The cells marked cutoff are the
+cutoff_calibrated row's corners above.
+
+| transistors | 1.08 V, -40 C | 1.32 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C | 1.2 V, -40 C | 1.2 V, 85 C | status |
+|---|---|---|---|---|---|---|---|
+| tt | 10.93 MHz (73) | 10.58 MHz (41) | 8.77 MHz (127) | 9.70 MHz (94) | 10.82 MHz (55) | 9.44 MHz (106) | missed, pending |
+| slow | cutoff | 10.68 MHz (99) | cutoff | 8.71 MHz (191) | | | missed, pending |
+| fast | 10.79 MHz (26) | cutoff | 9.60 MHz (57) | cutoff | | | missed, pending |
+
+At the cold crossings the search lands 6 to 9 % high: the replica follows the OTA's Gm, while
+the filter's cutoff also rises with the OTA's finite gain (design notes, Tracking over the supply
+and temperature crossings). At tt, 1.08 V, 85 C the first trial, at code 128, decides high after
+the step from code 0, so the search ends at code 127 (design notes, MSB trial at slow); at tt,
+1.2 V, 85 C code 255 gives 9.54 MHz (tuning_range_high).
+
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
-28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run took 24 min
-44 s on 8 cores with an empty HOME (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests).
+28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run took 22 min
+24 s on 8 cores with an empty HOME (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests).
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
 gain row has no figure there. At slow_hot no code reaches 10 MHz: the search ends at code 255,
