@@ -11,7 +11,7 @@ from faiquad import measure  # noqa: E402
 from faiquad.decks import include, run_deck  # noqa: E402
 from faiquad.held import filter_response  # noqa: E402
 from faiquad.measure import MeasureError  # noqa: E402
-from faiquad.post import function_figures  # noqa: E402
+from faiquad.post import function_figures, print_figures  # noqa: E402
 
 
 def main():
@@ -24,8 +24,7 @@ def main():
     except MeasureError as error:
         print("function: %s" % error, file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    print_figures(figures)
     return 0
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, ROOT)
 
 from faiquad.decks import include, run_deck, with_code  # noqa: E402
 from faiquad.measure import MeasureError  # noqa: E402
-from faiquad.post import leaked_wake_ns, startup_figures  # noqa: E402
+from faiquad.post import leaked_wake_ns, print_figures, startup_figures  # noqa: E402
 
 
 def main():
@@ -30,8 +30,7 @@ def main():
         return 1
     for error in errors:
         print("startup: %s" % error, file=sys.stderr)
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    print_figures(figures)
     return 0
 
 

@@ -32,18 +32,17 @@ NOISE = ".noise v(outp, outn) vsigp dec 40 100k 10meg"
 NOISE_DATA = "setplot noise1\nwrdata %s_noise.dat onoise_spectrum"
 
 
-def filter_response(directory, name, code):
-    """Frequency and differential gain in dB of the core at the code."""
-    run_deck(directory, name, with_code(inline(FILTER % (code, "", name, "")), code))
+def filter_response(directory, name, code, noise=False):
+    """Frequency and differential gain in dB of the core at the code, with the .noise run too if asked."""
+    analysis, data = (NOISE, NOISE_DATA % name) if noise else ("", "")
+    run_deck(directory, name, with_code(inline(FILTER % (code, analysis, name, data)), code))
     response = read_wrdata(os.path.join(directory, name + "_ac.dat"))
     return column(response, "frequency"), column(response, "gain_db")
 
 
 def filter_figures(directory, name, code):
     """Cutoff, shape error against the prototype and integrated output noise at the code."""
-    run_deck(directory, name, with_code(inline(FILTER % (code, NOISE, name, NOISE_DATA % name)), code))
-    response = read_wrdata(os.path.join(directory, name + "_ac.dat"))
-    freq, gain = column(response, "frequency"), column(response, "gain_db")
+    freq, gain = filter_response(directory, name, code, noise=True)
     noise = read_wrdata(os.path.join(directory, name + "_noise.dat"))
     total = measure.integrated_noise(column(noise, "frequency"), column(noise, "onoise_spectrum"), 100e3, 10e6)
     return measure.cutoff_hz(freq, gain), measure.shape_error_db(freq, gain), total

@@ -241,6 +241,12 @@ def bias_startup_figures(directory, release_at=200e-9, step_at=300e-9):
     return figures
 
 
+def print_figures(figures):
+    """The figures as signoff reads them, one NAME = VALUE line each."""
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("hd3", "tuning", "stability", "bias_startup"))
@@ -261,8 +267,7 @@ def main(argv=None):
     except MeasureError as error:
         print("%s: %s" % (arguments.bench, error), file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    print_figures(figures)
     return 0
 
 
