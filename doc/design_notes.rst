@@ -194,6 +194,61 @@ HD3 over the supply and temperature crossings
    in use. The low-supply hot crossings also stay tied to tuning_range_high, because there the search
    ends where the filter is below 10 MHz.
 
+Tail and degeneration mismatch
+   Over the ten fixed-seed mismatch samples the calibrated cutoff read 9.16 to 9.86 MHz at fast
+   and 9.48 to 10.34 MHz at slow (make record-calibrated-mismatch, extracted OTA and CMFB). The
+   samples were rerun outside the project with a copy of the kit's mismatch models in which every
+   random draw is made whatever the instance's mm_ok and then scaled by it, so that mismatch can be
+   confined to a group of devices while every device keeps its own draw. For fast sample 8
+   (9.16 MHz, code 34 against 43 without mismatch):
+
+   - The filter with the code held at 43 read 9.43 MHz with its own mismatch alone, against
+     9.72 MHz without mismatch (-3.0 %). Its OTAs alone gave -2.9 %: their tails -2.3 %, their
+     degeneration resistors -0.7 %, their input pairs +0.2 % and their loads nothing. Its CMFBs
+     gave -0.1 %.
+   - The bias and the DAC moved the filter by +1.8 % at code 43 and the replica's held value by
+     +2.2 % at code 40, so the search followed them (code 40, 9.76 MHz).
+   - With the tuner's mismatch alone the search ended at code 38, with its OTA alone at 40 and
+     with its comparator alone at 42. At about 0.5 % of cutoff per code at fast, the replica read
+     about 2 % too much Gm/C.
+
+   Over the ten fast samples the filter's own mismatch moved its cutoff at code 43 by 1.3 % (1
+   sigma), and the tuner's alone moved the search by 2.6 codes (about 1.2 %), of which the replica
+   OTA's by 2.1 codes. In a testbench of one extracted OTA at the current of code 40 at fast, its
+   outputs held at vcm, Gm varied by 0.66 % (1 sigma, 60 seeds): 0.65 % from the four tails
+   (0.47 % from the main tails of 16 um2, 0.35 % from the auxiliary ones of 2.5 um2), 0.29 % from
+   the rppd units of 1 um by 7.5 um and 0.07 % from the input pairs. The replica reads one OTA,
+   and its decision spread (about 1.0 %) exceeds that OTA's Gm spread, while the filter's cutoff
+   spreads by twice the Gm spread of one OTA although it holds eight, so each OTA weighs by more
+   than an eighth. The OTA's tail and degeneration matching sets the spread on both sides.
+
+   The tails are now 1 um long at the same W/L (main 64u, 16 fingers), with the DAC's diode and
+   the bias's ntail mirrors, follower and reference diode scaled alike, and each rppd unit is 2 um
+   wide and 15.2 um long, which keeps the resistance: the end resistance per unit halves with the
+   width. One OTA's Gm varies by 0.34 % (1 sigma) in the same testbench. At L = 1 um the auxiliary
+   tails draw 6.5 % (85 C) to 9.4 % (-40 C) less per unit against the main ones than at 0.5 um,
+   which moved the third-order null, so they are 10.7 um instead of 10. Three versions were run
+   through the whole chip (extracted OTA and CMFB):
+
+   #. Tails and resistors of four times the area, auxiliary tails 10 um, rppd units 15 um long:
+      the ten fast samples read 9.60 to 9.94 MHz, but hd3 fell to -45.4 dBc at fast_cold (from
+      -48.6, code 11) and -36.1 dBc at slow_hot (from -37.0), and the response error at slow rose
+      to 0.51 dB (code 127). Not adopted.
+   #. Auxiliary tails 10.7 um and rppd units 15.2 um, the bias's follower and reference diode left
+      at 0.5 um: hd3 -50.3 dBc at fast_cold and -36.7 dBc at slow_hot, but the response error at
+      slow read 0.56 dB (9.74 MHz at code 127), and one fast mismatch sample's transient stopped
+      with a time step too small. Not adopted.
+   #. The same with the follower and reference diode scaled: hd3 -49.5 dBc at fast_cold and
+      -36.2 dBc at slow_hot, and 0.42 dB at slow with the code held at 127, but the calibration
+      transient at slow stopped with a time step too small 33 ns after the strobe of the trial at
+      code 126 (Latch clock nodes without wire loads, under Comparator).
+
+   The third, with the comparator's missing wire loads, is the circuit in use. With it the
+   operating points of two of the ten slow mismatch samples found no solution until the whole-chip
+   testbenches set nodesets on ntail, vcm, nbias and iref. The record of the calibrated cutoff
+   over mismatch then reads 9.56 to 9.85 MHz at fast and 9.82 to 10.12 MHz at slow (Recorded
+   runs).
+
 CMFB
 ----
 
@@ -706,6 +761,14 @@ Floating latch inputs in the operating point
    operating point converged. Without the stored offset the operating point at slow converges
    with no such path (startup and hd3 testbenches), so the configurations do not carry it.
 
+Latch clock nodes without wire loads
+   The nodes late, clock_b and nand_x of the latch clock path had no wire load estimate, only the
+   devices' own capacitance. When the ramp crossed the inverter that drives late, ngspice stopped
+   the calibration transient at slow with a time step of 1.25e-21 s in one version of the tails
+   (Tail and degeneration mismatch, under OTA), and in the fast run of another version at one
+   mismatch sample (1.985 us). Each node now has
+   1 fF, as the comparator's other estimated nodes have, and both transients ran to their end.
+
 Controller
 ----------
 
@@ -738,7 +801,7 @@ doc/layout.py) shows both cells.
 ========  ===================  =========  ==============================================
 cell      size (um)            area       rows, bottom to top
 ========  ===================  =========  ==============================================
-ota       55.55 x 78.04        4335 um2   tails, rppd, input pairs, PMOS loads
+ota       79.13 x 85.74        6785 um2   tails, rppd, input pairs, PMOS loads
 cmfb      126.70 x 222.44      28183 um2  cap_cmim, resistors, NMOS, PMOS
 ========  ===================  =========  ==============================================
 
@@ -747,8 +810,8 @@ Matching is by unit placement in one dimension:
 - The main pair M1 and M2 and the auxiliary pair M5 and M6 share one row in the order
   M5 M1 M2 M6 M6 M2 M1 M5, so both pairs are common-centroid about the row's middle.
 - The tails are placed M3 M4 M7 M8 M8 M7 M4 M3, and the loads M9 M10 M10 M9.
-- R1 is one unit of 7.5 squares between the four units of R2 that make its 30 squares, with one
-  dummy unit of the same size at each end.
+- R1 is one unit of 2 um by 15.2 um between the four units of R2 that make its 60.8 um, with
+  one dummy unit of the same size at each end.
 - In the CMFB, each sense resistor is four sections (R1A to R1D, R2A to R2D) of four rhigh
   units each (85 um long), interdigitated in pairs section by section (R1A R2A R2A R1A ...), and
   the timing resistors R3 and R4 are rppd units of 68 to 74 um beside them. Each group has a
@@ -760,14 +823,14 @@ Matching is by unit placement in one dimension:
 The estimated wire loads were removed from both schematics when the layout was drawn. The table
 compares them with the capacitance extracted by ``signoff extract signoff/ota_cmfb.toml`` on each
 node of one cell, first in total to every other net and then the part to vss. The extracted
-wiring totals are 230 fF for the OTA and 1207 fF for the CMFB.
+wiring totals are 301 fF for the OTA and 1207 fF for the CMFB.
 
 =========  =================  ===============  ============
 node       estimate removed   extracted total  of it to vss
 =========  =================  ===============  ============
 ota outp   3 fF               37.5 fF          4.2 fF
 ota outn   3 fF               36.5 fF          7.1 fF
-ota inp    2 fF               16.2 fF          9.1 fF
+ota inp    2 fF               16.2 fF          9.0 fF
 ota inn    2 fF               13.5 fF          5.1 fF
 cmfb cmc   3 fF               87.6 fF          34.6 fF
 cmfb mid   2 fF               103.1 fF         25.4 fF
@@ -787,9 +850,9 @@ slow.
 ======  ===========  ===========  =============  =============
 corner  X, code 0    Y, code 0    X, code 255    Y, code 255
 ======  ===========  ===========  =============  =============
-tt      100.8        77.2         140.8          93.9
-slow    96.9         74.8         134.6          103.6
-fast    104.3        79.6         140.3          92.6
+tt      114.6        81.5         128.3          100.2
+slow    116.7        81.4         129.2          111.9
+fast    115.0        82.6         131.5          95.3
 ======  ===========  ===========  =============  =============
 
 The extracted cells load each filter node with far more than the 3 fF estimates (on node X, three

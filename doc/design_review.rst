@@ -360,3 +360,8 @@ added here as their fixes land.
      - misses cutoff_calibrated
      - Not fixed; three replica mends and a first-trial fix recorded, not adopted.
      - cutoff_crossings_*, cutoff_temperature_typical
+   * - MM1
+     - Mismatch spread of the calibrated cutoff, 9.16 MHz at fast: the OTA's tails and rppd, in filter and replica.
+     - misses cutoff_calibrated_mismatch
+     - Tails 1 um long, rppd 2 um wide, latch clock wire loads.
+     - record_calibrated_mismatch
