@@ -222,13 +222,13 @@ Tail and degeneration mismatch
    spreads by twice the Gm spread of one OTA although it holds eight, so each OTA weighs by more
    than an eighth. The OTA's tail and degeneration matching sets the spread on both sides.
 
-   The mend simulated makes the tails 1 um long at the same W/L (main 64u, 16 fingers), with the
-   DAC's diode and the bias's ntail mirrors, follower and reference diode scaled alike, and each
-   rppd unit 2 um wide and 15.2 um long, which keeps the resistance: the end resistance per unit
-   halves with the width. One OTA's Gm then varies by 0.34 % (1 sigma) in the same testbench. At
-   L = 1 um the auxiliary tails draw 6.5 % (85 C) to 9.4 % (-40 C) less per unit against the main
-   ones than at 0.5 um, which moves the third-order null, so they were set to 10.7 um instead of
-   10. Four versions were run through the whole chip (extracted OTA and CMFB):
+   The tails are now 1 um long at the same W/L (main 64u, 16 fingers), with the DAC's diode and
+   the bias's ntail mirrors, follower and reference diode scaled alike, and each rppd unit is 2 um
+   wide and 15.2 um long, which keeps the resistance: the end resistance per unit halves with the
+   width. One OTA's Gm varies by 0.34 % (1 sigma) in the same testbench. At L = 1 um the auxiliary
+   tails draw 6.5 % (85 C) to 9.4 % (-40 C) less per unit against the main ones than at 0.5 um,
+   which moved the third-order null, so they are 10.7 um instead of 10. Three versions were run
+   through the whole chip (extracted OTA and CMFB):
 
    #. Tails and resistors of four times the area, auxiliary tails 10 um, rppd units 15 um long:
       the ten fast samples read 9.60 to 9.94 MHz, but hd3 fell to -45.4 dBc at fast_cold (from
@@ -241,16 +241,15 @@ Tail and degeneration mismatch
    #. The same with the follower and reference diode scaled: hd3 -49.5 dBc at fast_cold and
       -36.2 dBc at slow_hot, and 0.42 dB at slow with the code held at 127, but the calibration
       transient at slow stopped with a time step too small 33 ns after the strobe of the trial at
-      code 126, when the ramp of the comparator's latch clock crossed the inverter that drives
-      late. Not adopted.
-   #. The third with 1 fF wire load estimates on the latch clock nodes late, clock_b and nand_x,
-      which had only the devices' own capacitance, and with nodesets on ntail, vcm, nbias and iref
-      in the whole-chip testbenches, without which the operating points of two of the ten slow
-      mismatch samples found no solution (commit ce355f5). The ten samples read 9.56 to 9.85 MHz at
-      fast and 9.82 to 10.12 MHz at slow (samples 2 and 4 rerun as decks with the nodesets), the
-      nominal 10.14, 9.87 and 9.71 MHz at tt, slow and fast, and CI passed with every row that
-      held before. The CI run took 36 min 47 s on 8 cores against 30, with about 276 core-minutes of
-      runs, so the change was reverted, and the OTA in use keeps the tails of 0.5 um.
+      code 126 (Latch clock nodes without wire loads, under Comparator).
+
+   The third, with the comparator's missing wire loads, is the circuit in use. With it the
+   operating points of two of the ten slow mismatch samples found no solution until the whole-chip
+   testbenches set nodesets on ntail, vcm, nbias and iref. The record of the calibrated cutoff
+   over mismatch then reads 9.56 to 9.85 MHz at fast and 9.82 to 10.12 MHz at slow (Recorded
+   runs). The larger tails cost CI time: .ci/run took 36 min 47 s on 8 cores (273 min of user
+   time) on this circuit, against 32 min 47 s (246 min) for the OTA with the tails of 0.5 um on
+   the same machine the same day.
 
 CMFB
 ----
@@ -764,6 +763,14 @@ Floating latch inputs in the operating point
    operating point converged. Without the stored offset the operating point at slow converges
    with no such path (startup and hd3 testbenches), so the configurations do not carry it.
 
+Latch clock nodes without wire loads
+   The nodes late, clock_b and nand_x of the latch clock path had no wire load estimate, only the
+   devices' own capacitance. When the ramp crossed the inverter that drives late, ngspice stopped
+   the calibration transient at slow with a time step of 1.25e-21 s in one version of the tails
+   (Tail and degeneration mismatch, under OTA), and in the fast run of another version at one
+   mismatch sample (1.985 us). Each node now has
+   1 fF, as the comparator's other estimated nodes have, and both transients ran to their end.
+
 Controller
 ----------
 
@@ -796,7 +803,7 @@ doc/layout.py) shows both cells.
 ========  ===================  =========  ==============================================
 cell      size (um)            area       rows, bottom to top
 ========  ===================  =========  ==============================================
-ota       55.55 x 78.04        4335 um2   tails, rppd, input pairs, PMOS loads
+ota       79.13 x 85.74        6785 um2   tails, rppd, input pairs, PMOS loads
 cmfb      126.70 x 222.44      28183 um2  cap_cmim, resistors, NMOS, PMOS
 ========  ===================  =========  ==============================================
 
@@ -805,8 +812,8 @@ Matching is by unit placement in one dimension:
 - The main pair M1 and M2 and the auxiliary pair M5 and M6 share one row in the order
   M5 M1 M2 M6 M6 M2 M1 M5, so both pairs are common-centroid about the row's middle.
 - The tails are placed M3 M4 M7 M8 M8 M7 M4 M3, and the loads M9 M10 M10 M9.
-- R1 is one unit of 7.5 squares between the four units of R2 that make its 30 squares, with one
-  dummy unit of the same size at each end.
+- R1 is one unit of 2 um by 15.2 um between the four units of R2 that make its 60.8 um, with
+  one dummy unit of the same size at each end.
 - In the CMFB, each sense resistor is four sections (R1A to R1D, R2A to R2D) of four rhigh
   units each (85 um long), interdigitated in pairs section by section (R1A R2A R2A R1A ...), and
   the timing resistors R3 and R4 are rppd units of 68 to 74 um beside them. Each group has a
@@ -818,14 +825,14 @@ Matching is by unit placement in one dimension:
 The estimated wire loads were removed from both schematics when the layout was drawn. The table
 compares them with the capacitance extracted by ``signoff extract signoff/ota_cmfb.toml`` on each
 node of one cell, first in total to every other net and then the part to vss. The extracted
-wiring totals are 230 fF for the OTA and 1207 fF for the CMFB.
+wiring totals are 301 fF for the OTA and 1207 fF for the CMFB.
 
 =========  =================  ===============  ============
 node       estimate removed   extracted total  of it to vss
 =========  =================  ===============  ============
 ota outp   3 fF               37.5 fF          4.2 fF
 ota outn   3 fF               36.5 fF          7.1 fF
-ota inp    2 fF               16.2 fF          9.1 fF
+ota inp    2 fF               16.2 fF          9.0 fF
 ota inn    2 fF               13.5 fF          5.1 fF
 cmfb cmc   3 fF               87.6 fF          34.6 fF
 cmfb mid   2 fF               103.1 fF         25.4 fF
@@ -845,9 +852,9 @@ slow.
 ======  ===========  ===========  =============  =============
 corner  X, code 0    Y, code 0    X, code 255    Y, code 255
 ======  ===========  ===========  =============  =============
-tt      100.8        77.2         140.8          93.9
-slow    96.9         74.8         134.6          103.6
-fast    104.3        79.6         140.3          92.6
+tt      114.6        81.5         128.3          100.2
+slow    116.7        81.4         129.2          111.9
+fast    115.0        82.6         131.5          95.3
 ======  ===========  ===========  =============  =============
 
 The extracted cells load each filter node with far more than the 3 fF estimates (on node X, three

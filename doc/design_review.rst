@@ -361,7 +361,7 @@ added here as their fixes land.
      - Not fixed; three replica mends and a first-trial fix recorded, not adopted.
      - cutoff_crossings_*, cutoff_temperature_typical
    * - MM1
-     - Calibrated cutoff 9.16 MHz over mismatch at fast: the OTA's tails and rppd set the spread, in filter and replica.
+     - Mismatch spread of the calibrated cutoff, 9.16 MHz at fast: the OTA's tails and rppd, in filter and replica.
      - misses cutoff_calibrated_mismatch
-     - Tails 1 um, rppd 2 um wide met it; reverted, CI took 36.8 min.
+     - Tails 1 um long, rppd 2 um wide, latch clock wire loads.
      - record_calibrated_mismatch
