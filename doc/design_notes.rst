@@ -768,8 +768,8 @@ Latch clock nodes without wire loads
    devices' own capacitance. When the ramp crossed the inverter that drives late, ngspice stopped
    the calibration transient at slow with a time step of 1.25e-21 s in one version of the tails
    (Tail and degeneration mismatch, under OTA), and in the fast run of another version at one
-   mismatch sample (1.985 us). Each node now has
-   1 fF, as the comparator's other estimated nodes have, and both transients ran to their end.
+   mismatch sample (1.985 us). Each node now has 1 fF, as the comparator's other estimated nodes
+   have, and both transients ran to their end.
 
 Controller
 ----------
