@@ -389,10 +389,10 @@ Power-down current by branch
    on its own supply, averaged over 100 ns of transient, at ff, 1.32 V, 85 C and code 36 on the
    schematic (``make leakage``, which writes every device above 0.5 nA to
    build/records/leakage.txt). The first column is the first circuit, the second the circuit
-   before the supply switch of the OTAs, and the third the present one.
+   before the supply switch of the OTAs, and the third that of commit 3d5b194.
 
    ============================================================  ========  ========  ========
-   branch                                                        first     before    now
+   branch                                                        first     before    3d5b194
    ============================================================  ========  ========  ========
    bias: pgate pull-up M11 through M7 (now MSW7 in series)        67 nA     13 nA     13 nA
    bias: follower M13 over tail replica M14 (now MSW13)           30 nA     2.5 nA    2.5 nA
@@ -417,6 +417,11 @@ Power-down current by branch
    (bias_startup testbench, vcm after the supply ramp, 0.6954 against 0.7030 V), and at 480 um
    its drop is a third of that. The replica's figure is taken with rst_int high, as the cleared
    controller holds it in power-down; with rst_int low it read 27 nA.
+
+   At commit 7bf66ba the analog total is 305 nA, 5 nA over its budget of 0.3 uA. The ibias
+   switches as transmission gates (commit 51fba04) raised the bias block to 26 nA, and M7 at
+   8u/1u, lengthened for the tails' matching, leaks 18.2 nA through the pgate pull-up against
+   13.3 nA at 4u/0.5u.
 
 Supply switch of the OTAs
    Every OTA leaked 34 nA in power-down at ff, 1.32 V and 85 C, nine of them 306 nA, because

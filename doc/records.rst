@@ -140,7 +140,8 @@ Power-down current by branch
 ----------------------------
 
 ``make leakage`` lists every analog branch's current at ff, 1.32 V and 85 C (design notes,
-Power-down current by branch). At commit 51fba04 (schematic) it read 299 nA in total against
-0.3 uA: bias 26.4, DAC 33.7, the filter's eight OTAs, four CMFBs and supply switch 167.3, replica
-26.5, replica OTA 7.1, its CMFB 23.7 and comparator 14.0 nA. The bias block draws 3 nA more than at
-commit 3d5b194 (23.4 nA), since when its ibias switches gained their PMOS halves.
+Power-down current by branch). At commit 7bf66ba (schematic) it read 305 nA in total against the
+0.3 uA of the analog budget: bias 31.3, DAC 33.7, the filter's eight OTAs, four CMFBs and supply
+switch 168.0, replica 26.5, replica OTA 7.1, its CMFB 23.9 and comparator 14.1 nA. The bias block
+drew 26.4 nA at commit 59ab6d8 (299 nA in total), and its pgate pull-up leaks 18.2 nA through M7
+at 8u/1u against 13.3 nA with M7 at 4u/0.5u.

@@ -88,14 +88,15 @@ the step from code 0, so the search ends at code 127 (design notes, MSB trial at
 signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 6785 um2 and cmfb
 28183 um2, cmfb_stability_drawn from 81.4 deg up at tt, slow and fast. The CI run took 36 min
 47 s on 8 cores (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests), against 30; the OTA
-before it took 32 min 47 s on the same machine the same day (ci_time in signoff/pending).
+before it took 32 min 47 s on the same machine the same day. The landing CI of commit 7bf66ba,
+whose circuit is that of ce355f5, passed in 29 min 30 s (ci_time in signoff/pending).
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
 gain row has no figure there. At slow_hot no code reaches 10 MHz: the search ends at code 255,
 where the OTA's loads are out of saturation, and the filter's gain and settling fail with it. The
 calibrated cutoff sits 1.4 % high at tt and 1.3 % and 2.9 % low at slow and fast, which is the
-systematic error of the calibration at each corner. The analog part draws 299 nA of the
-power-down current at fast (make leakage, schematic, commit 51fba04), and the rest is the
+systematic error of the calibration at each corner. The analog part draws 305 nA of the
+power-down current at fast (make leakage, schematic, commit 7bf66ba), and the rest is the
 synthesised controller's leakage. The records in doc/records.rst show where the calibration does
 not hold (a planted replica offset, the comparator's offset, the crossings of the passives).
 
