@@ -196,10 +196,11 @@ HD3 over the supply and temperature crossings
 
 Tail and degeneration mismatch
    Over the ten fixed-seed mismatch samples the calibrated cutoff read 9.16 to 9.86 MHz at fast
-   and 9.48 to 10.34 MHz at slow (make record-calibrated-mismatch, extracted OTA and CMFB). The
-   samples were rerun outside the project with a copy of the kit's mismatch models in which every
-   random draw is made whatever the instance's mm_ok and then scaled by it, so that mismatch can be
-   confined to a group of devices while every device keeps its own draw. For fast sample 8
+   (signoff sim on commit 59ab6d8) and 9.48 to 10.34 MHz at slow (make record-calibrated-mismatch
+   on commit 51fba04), both on the extracted OTA and CMFB. The samples were rerun outside the
+   project with a copy of the kit's mismatch models in which every random draw is made whatever
+   the instance's mm_ok and then scaled by it, so that mismatch can be confined to a group of
+   devices while every device keeps its own draw. For fast sample 8
    (9.16 MHz, code 34 against 43 without mismatch):
 
    - The filter with the code held at 43 read 9.43 MHz with its own mismatch alone, against
@@ -243,7 +244,7 @@ Tail and degeneration mismatch
       transient at slow stopped with a time step too small 33 ns after the strobe of the trial at
       code 126 (Latch clock nodes without wire loads, under Comparator).
 
-   The third, with the comparator's missing wire loads, is the circuit in use. With it the
+   The third, with the comparator's wire loads added, is the circuit in use. With it the
    operating points of two of the ten slow mismatch samples found no solution until the whole-chip
    testbenches set nodesets on ntail, vcm, nbias and iref. The record of the calibrated cutoff
    over mismatch then reads 9.56 to 9.85 MHz at fast and 9.82 to 10.12 MHz at slow (Recorded

@@ -339,7 +339,8 @@ Fourth review
 -------------
 
 The drawn circuit at commit 823fdd0 was read by one reviewer, without simulation. Its faults are
-added here as their fixes land.
+added here as their fixes land, together with those that later runs found (MM1, from the
+calibrated testbench over the mismatch samples at fast).
 
 .. list-table::
    :header-rows: 1
@@ -364,4 +365,4 @@ added here as their fixes land.
      - Mismatch spread of the calibrated cutoff, 9.16 MHz at fast: the OTA's tails and rppd, in filter and replica.
      - misses cutoff_calibrated_mismatch
      - Tails 1 um long, rppd 2 um wide, latch clock wire loads.
-     - record_calibrated_mismatch
+     - cutoff_calibrated_mismatch, make record-calibrated-mismatch

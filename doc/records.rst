@@ -14,9 +14,9 @@ Calibration over mismatch
 ``make record-calibrated-mismatch`` runs the calibrated testbench over the ten mismatch samples
 of cutoff_calibrated_mismatch at slow and at fast. The figures below are from ``signoff sim
 signoff/faiquad.toml calibrated --corner fast --samples 10`` and ``--corner slow`` on the circuit
-of the tails of 1 um (extracted OTA and CMFB), before benches/chip.spice had its nodesets on
-the bias lines: at slow the operating points of samples 2 and 4 found no solution there, and
-those two were run again as decks with the nodesets.
+of commit ce355f5, with the tails of 1 um (extracted OTA and CMFB), before benches/chip.spice had
+its nodesets on the bias lines: at slow the operating points of samples 2 and 4 found no solution
+there, and those two were run again as decks with the nodesets.
 
 =======  ==================  ===========  ==================  ===================  ========
 corner   calibrated cutoff   codes        nominal             response error       verdict
