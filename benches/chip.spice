@@ -14,6 +14,6 @@ rpd pd_src pd 100
 * this some mismatch samples' operating points at slow found no solution
 .nodeset v(ibias)={vdd}
 
-* near the bias lines' operating values; without these the operating points of two of the ten
-* mismatch samples at slow found no solution once the tails were 1 um long
+* near the bias lines' operating values, so that the operating point of each mismatch sample
+* starts close to its solution
 .nodeset v(xdut.xcore.ntail)=0.3 v(vcm)={vdd/2} v(xdut.xcore.nbias)=0.45 v(xdut.xcore.iref)={vdd/2}

@@ -223,13 +223,12 @@ Tail and degeneration mismatch
    spreads by twice the Gm spread of one OTA although it holds eight, so each OTA weighs by more
    than an eighth. The OTA's tail and degeneration matching sets the spread on both sides.
 
-   The tails are now 1 um long at the same W/L (main 64u, 16 fingers), with the DAC's diode and
-   the bias's ntail mirrors, follower and reference diode scaled alike, and each rppd unit is 2 um
-   wide and 15.2 um long, which keeps the resistance: the end resistance per unit halves with the
-   width. One OTA's Gm varies by 0.34 % (1 sigma) in the same testbench. At L = 1 um the auxiliary
-   tails draw 6.5 % (85 C) to 9.4 % (-40 C) less per unit against the main ones than at 0.5 um,
-   which moved the third-order null, so they are 10.7 um instead of 10. Three versions were run
-   through the whole chip (extracted OTA and CMFB):
+   Three versions with longer tails were run through the whole chip (extracted OTA and CMFB). In
+   each the tails are 1 um long at the same W/L (main 64u, 16 fingers), with the DAC's diode and
+   the bias's ntail mirrors scaled alike, and each rppd unit is 2 um wide and about 15 um long,
+   which keeps the resistance; one OTA's Gm then varies by 0.34 % (1 sigma) in the same
+   testbench. At L = 1 um the auxiliary tails draw 6.5 % (85 C) to 9.4 % (-40 C) less per unit
+   against the main ones than at 0.5 um, which moves the third-order null.
 
    #. Tails and resistors of four times the area, auxiliary tails 10 um, rppd units 15 um long:
       the ten fast samples read 9.60 to 9.94 MHz, but hd3 fell to -45.4 dBc at fast_cold (from
@@ -239,18 +238,34 @@ Tail and degeneration mismatch
       at 0.5 um: hd3 -50.3 dBc at fast_cold and -36.7 dBc at slow_hot, but the response error at
       slow read 0.56 dB (9.74 MHz at code 127), and one fast mismatch sample's transient stopped
       with a time step too small. Not adopted.
-   #. The same with the follower and reference diode scaled: hd3 -49.5 dBc at fast_cold and
-      -36.2 dBc at slow_hot, and 0.42 dB at slow with the code held at 127, but the calibration
-      transient at slow stopped with a time step too small 33 ns after the strobe of the trial at
-      code 126 (Latch clock nodes without wire loads, under Comparator).
+   #. The same with the follower and reference diode scaled, and the comparator's wire loads
+      (Latch clock nodes without wire loads, under Comparator). Adopted in commit ce355f5 and
+      undone since. The calibrated cutoff over mismatch read 9.56 to 9.85 MHz at fast and 9.82 to
+      10.12 MHz at slow, and every CI row that held before still held, but against the OTA with
+      the tails of 0.5 um (extracted OTA and CMFB) it lost a case where a requirement binds and
+      worsened two listed misses by more than a tenth:
 
-   The third, with the comparator's wire loads added, is the circuit in use. With it the
-   operating points of two of the ten slow mismatch samples found no solution until the whole-chip
-   testbenches set nodesets on ntail, vcm, nbias and iref. The record of the calibrated cutoff
-   over mismatch then reads 9.56 to 9.85 MHz at fast and 9.82 to 10.12 MHz at slow (Recorded
-   runs). The larger tails cost CI time: .ci/run took 36 min 47 s on 8 cores (273 min of user
-   time) on this circuit, against 32 min 47 s (246 min) for the OTA with the tails of 0.5 um on
-   the same machine the same day.
+      - At slow the highest cutoff over the codes (0 to 255 in steps of 32, and 72, code held)
+        fell from 10.04 MHz to 9.97 MHz (code 160), so no code reached 10 MHz there.
+      - hd3 at ss, 1.32 V, 85 C went from -47.6 dBc (code 191) to -44.9 dBc (code 223) in the CI
+        runs, 36 % more third harmonic.
+      - The rejection at slow_hot (code 255) went from 18.0 dB to 17.0 dB, 12 % less.
+
+      The 10.7 um auxiliary tails restored the null only in part: hd3 improved at the cold corners
+      (fast_cold -48.6 to -49.5 dBc, tt, 1.32 V, -40 C -49.6 to -56.7 dBc) and fell at the typical
+      and hot ones (tt -71.9 to -61.7 dBc, fast -66.7 to -58.8 dBc). At ss, 1.32 V, 85 C the
+      search ended about 30 codes higher, where the PMOS loads have less headroom. The longer
+      tails and the scaled bias also lowered the cutoff at the high codes at slow, and at slow_hot
+      the passband and the rejection fell with the OTA's gain. All these figures were in the
+      project's runs; the change passed because a tenth was taken of the decibels, where it is
+      taken of the ratio that a figure in dB expresses (0.83 dB).
+
+   The OTA's tails and rppd units, the DAC's diode and the bias are again those of commit
+   59ab6d8. The comparator's wire loads and the whole-chip testbenches' nodesets on ntail, vcm,
+   nbias and iref stay. Over the ten samples the calibrated cutoff then reads 9.48 to 10.34 MHz at
+   slow and 9.16 to 9.86 MHz at fast (Recorded runs), and cutoff_calibrated_mismatch stays unmet
+   there: the tails set the spread, and no length of them was found that holds hd3, the shape and
+   the tuning range with it.
 
 CMFB
 ----

@@ -364,5 +364,5 @@ calibrated testbench over the mismatch samples at fast).
    * - MM1
      - Mismatch spread of the calibrated cutoff, 9.16 MHz at fast: the OTA's tails and rppd, in filter and replica.
      - misses cutoff_calibrated_mismatch
-     - Tails 1 um long, rppd 2 um wide, latch clock wire loads.
+     - Not fixed; tails of 1 um met it but were undone.
      - cutoff_calibrated_mismatch, make record-calibrated-mismatch

@@ -12,26 +12,26 @@ Calibration over mismatch
 -------------------------
 
 ``make record-calibrated-mismatch`` runs the calibrated testbench over the ten mismatch samples
-of cutoff_calibrated_mismatch at slow and at fast. The figures below are from ``signoff sim
-signoff/faiquad.toml calibrated --corner fast --samples 10`` and ``--corner slow`` on the circuit
-of commit ce355f5, with the tails of 1 um (extracted OTA and CMFB), before benches/chip.spice had
-its nodesets on the bias lines: at slow the operating points of samples 2 and 4 found no solution
-there, and those two were run again as decks with the nodesets.
+of cutoff_calibrated_mismatch at slow and at fast (``signoff sim signoff/faiquad.toml calibrated
+--corner slow,fast --samples 10``). The figures below are from the circuit with the OTA tails of
+0.5 um (the OTA, DAC and bias of commit 59ab6d8, with the comparator's wire loads and the
+whole-chip testbenches' nodesets on the bias lines), extracted OTA and CMFB.
 
-=======  ==================  ===========  ==================  ===================  ========
+=======  ==================  ===========  ==================  ===================  ===================
 corner   calibrated cutoff   codes        nominal             response error       verdict
-=======  ==================  ===========  ==================  ===================  ========
-slow     9.82 to 10.12 MHz   127 to 172   9.87 MHz, code 127  0.37 to 0.79 dB      met
-fast     9.56 to 9.85 MHz    41 to 52     9.71 MHz, code 46   0.19 to 0.27 dB      met
-=======  ==================  ===========  ==================  ===================  ========
+=======  ==================  ===========  ==================  ===================  ===================
+slow     9.48 to 10.34 MHz   110 to 167   9.94 MHz, code 127  0.34 to 0.83 dB      missed (sample 8)
+fast     9.16 to 9.86 MHz    34 to 47     9.73 MHz, code 43   0.11 to 0.40 dB      missed (sample 8)
+=======  ==================  ===========  ==================  ===================  ===================
 
-The cutoff spreads 0.08 MHz at fast (1 sigma), against 0.20 MHz with the tails of 0.5 um, where
-the same run read 9.16 to 9.86 MHz at fast and the record of commit 51fba04 read 9.48 to
-10.34 MHz at slow (design notes, Tail and degeneration mismatch). At slow six of the ten searches
-end at code 127, because the first trial at code 128 decides high (design notes, MSB trial at
-slow), and the shape error of the samples whose searches end at codes 161 to 172 reaches 0.79 dB,
-against the 0.5 dB that response_error_db asks at the nominal corners only, because the OTA's
-gain is lower there than at the code the capacitor ratios were set for.
+The cutoff spreads 0.22 MHz at slow and 0.20 MHz at fast (1 sigma). The OTA's tail and
+degeneration matching sets the spread, in the filter and in the replica; the tails of 1 um met
+both corners but were undone (design notes, Tail and degeneration mismatch). At slow six of the
+ten searches end at code 127, because the first trial at code 128 decides high (design notes, MSB
+trial at slow). The shape error exceeds 0.5 dB in four samples at slow, with 0.83 dB at code 160
+and 0.79 dB at code 110, against the 0.5 dB that response_error_db asks at the nominal corners
+only, because the OTA's gain there differs from that at the codes the capacitor ratios were set
+for.
 
 Code extremes
 -------------

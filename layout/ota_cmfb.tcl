@@ -11,14 +11,14 @@ set ota_devices {
     M2    nmos    10   1     2   2      {outp inn s1n}
     M5    nmos    7    1     2   2      {outp inp s2p}
     M6    nmos    7    1     2   2      {outn inn s2n}
-    M3    nmos    64   1     16  2      {s1p ntail vss}
-    M4    nmos    64   1     16  2      {s1n ntail vss}
-    M7    nmos    10.7 1     4   2      {s2p ntail vss}
-    M8    nmos    10.7 1     4   2      {s2n ntail vss}
+    M3    nmos    32   0.5   8   2      {s1p ntail vss}
+    M4    nmos    32   0.5   8   2      {s1n ntail vss}
+    M7    nmos    5    0.5   2   2      {s2p ntail vss}
+    M8    nmos    5    0.5   2   2      {s2n ntail vss}
     M9    pmos    120  1     12  2      {outp cmc vdd}
     M10   pmos    120  1     12  2      {outn cmc vdd}
-    R1    rppd    2    15.2  1   1      {s1p s1n}
-    R2    rppd    2    60.8  1   4      {s2p s2n}
+    R1    rppd    1    7.5   1   1      {s1p s1n}
+    R2    rppd    1    30    1   4      {s2p s2n}
 }
 
 # placement, bottom row first

@@ -47,7 +47,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l_M6_d sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1180 0 0 0 {name=l_M6_g sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 30 0 0 {name=l_M6_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l_M6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M7 w=8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="one tail unit, feeds the mirror"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M7 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="one tail unit, feeds the mirror"}
 C {lab_pin.sym} 1420 -30 0 0 {name=l_M7_d sig_type=std_logic lab=pgate_sink}
 C {lab_pin.sym} 1380 0 0 0 {name=l_M7_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1420 30 0 0 {name=l_M7_s sig_type=std_logic lab=vss}
@@ -72,17 +72,17 @@ C {lab_pin.sym} 620 230 0 0 {name=l_M11_d sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 200 0 0 {name=l_M11_g sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 620 170 0 0 {name=l_M11_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l_M11_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M12 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="quarter unit, gate a vov above ntail"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M12 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="quarter unit, gate a vov above ntail"}
 C {lab_pin.sym} 820 170 0 0 {name=l_M12_d sig_type=std_logic lab=kgate}
 C {lab_pin.sym} 780 200 0 0 {name=l_M12_g sig_type=std_logic lab=kgate}
 C {lab_pin.sym} 820 230 0 0 {name=l_M12_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l_M12_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M13 w=8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="follower, one unit"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M13 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="follower, one unit"}
 C {lab_pin.sym} 1020 170 0 0 {name=l_M13_d sig_type=std_logic lab=follower_drain}
 C {lab_pin.sym} 980 200 0 0 {name=l_M13_g sig_type=std_logic lab=kgate}
 C {lab_pin.sym} 1020 230 0 0 {name=l_M13_s sig_type=std_logic lab=source}
 C {lab_pin.sym} 1020 200 0 0 {name=l_M13_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M14 w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X comment="tail replica, two units"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M14 w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="tail replica, two units"}
 C {lab_pin.sym} 1220 170 0 0 {name=l_M14_d sig_type=std_logic lab=source}
 C {lab_pin.sym} 1180 200 0 0 {name=l_M14_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1220 230 0 0 {name=l_M14_s sig_type=std_logic lab=vss}

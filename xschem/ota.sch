@@ -41,15 +41,15 @@ C {lab_pin.sym} 220 -30 0 0 {name=l_M2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 0 0 0 {name=l_M2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 30 0 0 {name=l_M2_s sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 220 0 0 0 {name=l_M2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=2u l=15.2u model=rppd body=vss spiceprefix=X b=0 m=1 comment="main degeneration, gm*r under 0.5; 2u wide for matching, 15.2u long to keep the resistance of 1u by 7.5u, whose end resistance is twice as large"}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=1u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1 comment="main degeneration, gm*r under 0.5"}
 C {lab_pin.sym} 400 -30 0 0 {name=l_R1_p sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 400 30 0 0 {name=l_R1_m sig_type=std_logic lab=s1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 w=64u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X comment="main tail, 8 units of 8u/1u; 1u long for current matching between the filter and the replica"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 w=32u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X comment="main tail, 8 units"}
 C {lab_pin.sym} 620 -30 0 0 {name=l_M3_d sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 580 0 0 0 {name=l_M3_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 620 30 0 0 {name=l_M3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l_M3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 w=64u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X comment="main tail, 8 units of 8u/1u; 1u long for current matching between the filter and the replica"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 w=32u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X comment="main tail, 8 units"}
 C {lab_pin.sym} 820 -30 0 0 {name=l_M4_d sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 780 0 0 0 {name=l_M4_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 820 30 0 0 {name=l_M4_s sig_type=std_logic lab=vss}
@@ -64,15 +64,15 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l_M6_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 0 0 0 {name=l_M6_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1220 30 0 0 {name=l_M6_s sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 1220 0 0 0 {name=l_M6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2 w=2u l=60.8u model=rppd body=vss spiceprefix=X b=0 m=1 comment="aux degeneration, trims the null; four units as R1"}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1 comment="aux degeneration, trims the null"}
 C {lab_pin.sym} 1400 -30 0 0 {name=l_R2_p sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 1400 30 0 0 {name=l_R2_m sig_type=std_logic lab=s2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 w=10.7u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1.34 units, set for the third-order null with two-finger pairs; at 1u it draws 6.5 to 9.4 % less per unit than the main tail"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1.25 units, set for the third-order null with two-finger pairs"}
 C {lab_pin.sym} 20 170 0 0 {name=l_M7_d sig_type=std_logic lab=s2p}
 C {lab_pin.sym} -20 200 0 0 {name=l_M7_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 20 230 0 0 {name=l_M7_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l_M7_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M8 w=10.7u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1.34 units, set for the third-order null with two-finger pairs; at 1u it draws 6.5 to 9.4 % less per unit than the main tail"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M8 w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X comment="aux tail, 1.25 units, set for the third-order null with two-finger pairs"}
 C {lab_pin.sym} 220 170 0 0 {name=l_M8_d sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 180 200 0 0 {name=l_M8_g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 220 230 0 0 {name=l_M8_s sig_type=std_logic lab=vss}
