@@ -13,7 +13,3 @@ rpd pd_src pd 100
 * in power-down the ibias pin sits at vdd, where its clamp returns the bias current; without
 * this some mismatch samples' operating points at slow found no solution
 .nodeset v(ibias)={vdd}
-
-* near the bias lines' operating values, so that the operating point of each mismatch sample
-* starts close to its solution
-.nodeset v(xdut.xcore.ntail)=0.3 v(vcm)={vdd/2} v(xdut.xcore.nbias)=0.45 v(xdut.xcore.iref)={vdd/2}

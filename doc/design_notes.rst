@@ -260,12 +260,11 @@ Tail and degeneration mismatch
       project's runs; the change passed because a tenth was taken of the decibels, where it is
       taken of the ratio that a figure in dB expresses (0.83 dB).
 
-   The OTA's tails and rppd units, the DAC's diode and the bias are again those of commit
-   59ab6d8. The comparator's wire loads and the whole-chip testbenches' nodesets on ntail, vcm,
-   nbias and iref stay. Over the ten samples the calibrated cutoff then reads 9.48 to 10.34 MHz at
-   slow and 9.16 to 9.86 MHz at fast (Recorded runs), and cutoff_calibrated_mismatch stays unmet
-   there: the tails set the spread, and no length of them was found that holds hd3, the shape and
-   the tuning range with it.
+   The OTA's tails and rppd units, the DAC's diode, the bias, the comparator and the whole-chip
+   testbenches are again those of commit 59ab6d8. Over the ten samples the calibrated cutoff then
+   reads 9.48 to 10.34 MHz at slow and 9.16 to 9.86 MHz at fast (Recorded runs), and
+   cutoff_calibrated_mismatch stays unmet there: the tails set the spread, and no length of them
+   was found that holds hd3, the shape and the tuning range with it.
 
 CMFB
 ----
@@ -785,12 +784,14 @@ Floating latch inputs in the operating point
    with no such path (startup and hd3 testbenches), so the configurations do not carry it.
 
 Latch clock nodes without wire loads
-   The nodes late, clock_b and nand_x of the latch clock path had no wire load estimate, only the
-   devices' own capacitance. When the ramp crossed the inverter that drives late, ngspice stopped
-   the calibration transient at slow with a time step of 1.25e-21 s in one version of the tails
-   (Tail and degeneration mismatch, under OTA), and in the fast run of another version at one
-   mismatch sample (1.985 us). Each node now has 1 fF, as the comparator's other estimated nodes
-   have, and both transients ran to their end.
+   The nodes late, clock_b and nand_x of the latch clock path have no wire load estimate, only the
+   devices' own capacitance. With the OTA's tails of 1 um (Tail and degeneration mismatch, under
+   OTA), ngspice stopped the calibration transient at slow with a time step of 1.25e-21 s when the
+   ramp crossed the inverter that drives late, and the fast run of another version at one mismatch
+   sample (1.985 us); 1 fF on each node, as the comparator's other estimated nodes have, let both
+   run to their end. With the tails of 0.5 um the same three loads stopped the function testbench
+   at tt, 1.32 V, -40 C at 1.689 us with a time step of 1.25e-21 s, and that deck without them ran
+   to its end, so they went with the 1 um tails.
 
 Controller
 ----------

@@ -14,8 +14,7 @@ Calibration over mismatch
 ``make record-calibrated-mismatch`` runs the calibrated testbench over the ten mismatch samples
 of cutoff_calibrated_mismatch at slow and at fast (``signoff sim signoff/faiquad.toml calibrated
 --corner slow,fast --samples 10``). The figures below are from the circuit with the OTA tails of
-0.5 um (the OTA, DAC and bias of commit 59ab6d8, with the comparator's wire loads and the
-whole-chip testbenches' nodesets on the bias lines), extracted OTA and CMFB.
+0.5 um, that of commit 59ab6d8, extracted OTA and CMFB.
 
 =======  ==================  ===========  ==================  ===================  ===================
 corner   calibrated cutoff   codes        nominal             response error       verdict

@@ -664,24 +664,6 @@ value=3f
 comment="wire load estimate"}
 C {lab_pin.sym} 1560 1370 0 0 {name=l_CWCLOCK_p lab=clock}
 C {lab_pin.sym} 1560 1430 2 0 {name=l_CWCLOCK_m lab=vss}
-C {capa.sym} 1560 1600 0 0 {name=CWLATE
-m=1
-value=1f
-comment="wire load estimate"}
-C {lab_pin.sym} 1560 1570 0 0 {name=l_CWLATE_p lab=late}
-C {lab_pin.sym} 1560 1630 2 0 {name=l_CWLATE_m lab=vss}
-C {capa.sym} 1560 1800 0 0 {name=CWCLOCKB
-m=1
-value=1f
-comment="wire load estimate"}
-C {lab_pin.sym} 1560 1770 0 0 {name=l_CWCLOCKB_p lab=clock_b}
-C {lab_pin.sym} 1560 1830 2 0 {name=l_CWCLOCKB_m lab=vss}
-C {capa.sym} 1560 2000 0 0 {name=CWNANDX
-m=1
-value=1f
-comment="wire load estimate"}
-C {lab_pin.sym} 1560 1970 0 0 {name=l_CWNANDX_p lab=nand_x}
-C {lab_pin.sym} 1560 2030 2 0 {name=l_CWNANDX_m lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MRAMP
 l=0.13u
 w=1u
