@@ -90,45 +90,48 @@ Performance
 -----------
 
 The rows of the specification, each at its corners, are tabulated in the project's README with the
-run that made them. The figures below come from the CI run of commit ce355f5 unless another run is
-named. The specification is missed in the cases listed here, and met in every case that they do not
-name.
+run that made them. The figures below come from the CI run of commit 803e1a9 (extracted OTA and
+CMFB, the other blocks from their schematics) unless another run is named. The specification is
+missed in the cases listed here, and met in every case that they do not name.
 
 - At ss, 1.08 V and 85 C (slow_hot) no code reaches 10 MHz, so the search ends at code 255 and
-  raises cal_err. The calibrated cutoff is then 9.24 MHz, the rejection 17.0 dB, the shape error
-  1.45 dB, the passband gain -9.6 dB and hd3 -36.2 dBc, and a wake takes 915 to 924 ns. The
+  raises cal_err. The calibrated cutoff is then 8.74 MHz, the rejection 18.0 dB, the shape error
+  1.45 dB, the passband gain -10.3 dB and hd3 -37.0 dBc, and a wake takes 917 to 926 ns. The
   calibration time is not measured there, because the output settles too late in the startup
   testbench's record to tell.
+- Over the ten mismatch samples the calibrated cutoff reads 9.53 to 10.40 MHz at tt, within 9.5 to
+  10.5 MHz, but 9.48 to 10.34 MHz at slow and 9.16 to 9.86 MHz at fast (make
+  record-calibrated-mismatch on commit 803e1a9, doc/records.rst), where one sample each falls
+  below 9.5 MHz. The OTA's tail and degeneration matching sets the spread, about 0.2 MHz (1 sigma).
+  At slow the shape error of the samples reaches 0.83 dB, against the 0.5 dB asked without
+  mismatch.
 - The calibrated cutoff lies above 10.5 MHz at the cold crossings of the supply range, with
-  11.04 MHz at tt, 1.08 V, 10.85 MHz at tt, 1.2 V, 10.53 MHz at tt, 1.32 V, 10.71 MHz at ss, 1.32 V
-  and 10.72 MHz at ff, 1.08 V. At 85 C it lies below 9.5 MHz, with 8.72 MHz at tt, 1.08 V, 9.39 MHz
-  at tt, 1.2 V and 8.48 MHz at ss, 1.32 V, as well as at slow_hot (function testbench). The replica
+  10.93 MHz at tt, 1.08 V, 10.82 MHz at tt, 1.2 V, 10.58 MHz at tt, 1.32 V, 10.68 MHz at ss, 1.32 V
+  and 10.79 MHz at ff, 1.08 V. At 85 C it lies below 9.5 MHz, with 8.77 MHz at tt, 1.08 V, 9.44 MHz
+  at tt, 1.2 V and 8.71 MHz at ss, 1.32 V, as well as at slow_hot (function testbench). The replica
   follows the OTA's Gm, while the filter's cutoff also follows the OTA's finite gain, which is
   highest when cold and falls with the code when hot.
-- At code 255 the cutoff reaches only 9.67 MHz at tt and 85 C, and 9.68 and 9.24 MHz at slow at
-  -40 C and 85 C, against 10.5 MHz. The OTA's gain falls with the code, from 21 to 23 dB at code 0
-  to between 9.0 and 18.2 dB at code 255, and its loads lose headroom. The cutoff therefore falls
-  over at least one step of 32 codes at every corner and temperature end except fast at -40 C, by a
-  ratio of 0.986 at worst (slow, -40 C).
-- At the code where the cutoff crosses 10 MHz the OTA's DC gain is 21.7 dB at tt and -40 C and 20.0
-  to 22.5 dB at fast, against the 34 dB of its budget, and at tt and 85 C and at slow no code
-  reaches 10 MHz. The filter capacitors are drawn for the shape at the three corners' calibrated
-  codes, and the passband gain is -1.5 to -2.7 dB at every corner but slow_hot.
+- At code 255 the cutoff reaches only 9.54 MHz at tt and 85 C, and 9.69 and 8.74 MHz at slow at
+  -40 C and 85 C, against 10.5 MHz; at slow and -40 C the highest is 10.04 MHz, at code 160. The
+  OTA's gain falls with the code, from 21 to 23 dB at code 0 to between 8.7 and 18.2 dB at code
+  255, and its loads lose headroom. The cutoff therefore falls over at least one step of 32 codes
+  at every corner and temperature end except fast at -40 C, by a ratio of 0.983 at worst (slow,
+  85 C).
+- At the code where the cutoff crosses 10 MHz the OTA's DC gain is 21.9 dB at tt and -40 C, 17.6 dB
+  at slow and -40 C and 20.1 to 22.7 dB at fast, against the 34 dB of its budget, and at tt and
+  slow at 85 C no code reaches 10 MHz. The filter capacitors are drawn for the shape at the three
+  corners' calibrated codes, and the passband gain is -1.6 to -2.7 dB at every corner but
+  slow_hot.
 - At ff, 1.32 V and -40 C (fast_cold) the search ends at code 13, where the auxiliary pair leaves
-  strong inversion. hd3 is -49.5 dBc there, and the shape error is 0.92 dB, because the OTA's gain
+  strong inversion. hd3 is -48.6 dBc there, and the shape error is 0.94 dB, because the OTA's gain
   at that code differs most from the gain that the capacitor ratios assume.
-- hd3 misses -50 dBc at 85 C with the low supply at tt (-44.4 dBc, code 127) and with the high
-  supply at ss (-44.9 dBc, code 223), where the loads lose headroom.
+- hd3 misses -50 dBc at 85 C with the low supply at tt (-43.4 dBc, code 127) and with the high
+  supply at ss (-47.6 dBc, code 191), where the loads lose headroom, and at tt, 1.32 V, -40 C
+  (-49.6 dBc, code 41).
 - Power-down draws 1.96 uA at fast, against 1 uA. Most of it is the leakage of the controller's kit
-  cells, and the analog part draws 305 nA (make leakage on commit 7bf66ba, schematic).
+  cells, and the analog part draws 298.5 nA (make leakage on commit 803e1a9, schematic).
 - The Verilog-A model of the filter, the controller's self-checking and reset testbenches and its
   OpenROAD flow are not built yet, so model_agreement and the logic and flow rows have no figure.
-
-Over the ten mismatch samples the calibrated cutoff stays within 9.5 to 10.5 MHz. It reads 10.02 to
-10.21 MHz at tt, and 9.82 to 10.12 MHz at slow and 9.56 to 9.85 MHz at fast (signoff sim of the
-calibrated testbench on the circuit of commit ce355f5, doc/records.rst). At slow the shape error of
-the samples whose searches end at codes 161 to 172 reaches 0.79 dB, against the 0.5 dB asked
-without mismatch.
 
 The records in doc/records.rst hold cases outside the corners where the calibration does not hold.
 An offset of 20 mV at the replica OTA's input moves the decision by -1.27 % (make

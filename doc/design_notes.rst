@@ -242,13 +242,14 @@ Tail and degeneration mismatch
       (Latch clock nodes without wire loads, under Comparator). Adopted in commit ce355f5 and
       undone since. The calibrated cutoff over mismatch read 9.56 to 9.85 MHz at fast and 9.82 to
       10.12 MHz at slow, and every CI row that held before still held, but against the OTA with
-      the tails of 0.5 um (extracted OTA and CMFB) it lost a case where a requirement binds and
-      worsened two listed misses by more than a tenth:
+      the tails of 0.5 um it lost a case where a requirement binds and worsened two listed misses
+      by more than a tenth (CI runs of commit ce355f5 and, for the tails of 0.5 um, of commit
+      803e1a9, extracted OTA and CMFB):
 
-      - At slow the highest cutoff over the codes (0 to 255 in steps of 32, and 72, code held)
-        fell from 10.04 MHz to 9.97 MHz (code 160), so no code reached 10 MHz there.
-      - hd3 at ss, 1.32 V, 85 C went from -47.6 dBc (code 191) to -44.9 dBc (code 223) in the CI
-        runs, 36 % more third harmonic.
+      - At slow the highest cutoff of the tuning sweep (codes 0 to 255 in steps of 32, code
+        held) fell from 10.04 MHz (code 160) to 9.97 MHz, so no code reached 10 MHz there.
+      - hd3 at ss, 1.32 V, 85 C went from -47.6 dBc (code 191) to -44.9 dBc (code 223), 36 % more
+        third harmonic.
       - The rejection at slow_hot (code 255) went from 18.0 dB to 17.0 dB, 12 % less.
 
       The 10.7 um auxiliary tails restored the null only in part: hd3 improved at the cold corners
@@ -264,7 +265,12 @@ Tail and degeneration mismatch
    testbenches are again those of commit 59ab6d8. Over the ten samples the calibrated cutoff then
    reads 9.48 to 10.34 MHz at slow and 9.16 to 9.86 MHz at fast (Recorded runs), and
    cutoff_calibrated_mismatch stays unmet there: the tails set the spread, and no length of them
-   was found that holds hd3, the shape and the tuning range with it.
+   was found that holds hd3, the shape and the tuning range with it. In strong inversion the
+   threshold part of a tail's current error at a given current goes as 1/L whatever its width,
+   so mainly length helps. An estimate from the two spreads at fast (0.20 MHz at 0.5 um,
+   0.08 MHz at 1 um, 1 sigma), not a run, puts 0.75 um near 0.12 to 0.13 MHz; fast sample 8,
+   2.9 sigma below the nominal 9.73 MHz, would then read about 9.35 to 9.38 MHz, still under
+   9.5 MHz.
 
 CMFB
 ----
@@ -433,10 +439,10 @@ Power-down current by branch
    its drop is a third of that. The replica's figure is taken with rst_int high, as the cleared
    controller holds it in power-down; with rst_int low it read 27 nA.
 
-   At commit 7bf66ba the analog total is 305 nA, 5 nA over its budget of 0.3 uA. The ibias
-   switches as transmission gates (commit 51fba04) raised the bias block to 26 nA, and M7 at
-   8u/1u, lengthened for the tails' matching, leaks 18.2 nA through the pgate pull-up against
-   13.3 nA at 4u/0.5u.
+   At commit 803e1a9 the analog total is 298.5 nA, within its budget of 0.3 uA. The ibias
+   switches as transmission gates (commit 51fba04) raised the bias block to 26 nA. With the
+   tails of 1 um (Tail and degeneration mismatch, under OTA) M7 was 8u/1u and leaked 18.2 nA
+   through the pgate pull-up against 13.3 nA at 4u/0.5u, and the total read 305 nA.
 
 Supply switch of the OTAs
    Every OTA leaked 34 nA in power-down at ff, 1.32 V and 85 C, nine of them 306 nA, because
@@ -790,8 +796,8 @@ Latch clock nodes without wire loads
    ramp crossed the inverter that drives late, and the fast run of another version at one mismatch
    sample (1.985 us); 1 fF on each node, as the comparator's other estimated nodes have, let both
    run to their end. With the tails of 0.5 um the same three loads stopped the function testbench
-   at tt, 1.32 V, -40 C at 1.689 us with a time step of 1.25e-21 s, and that deck without them ran
-   to its end, so they went with the 1 um tails.
+   at tt, 1.32 V, -40 C at 1.689 us with a time step of 1.25e-21 s (CI run of commit 4dd5fe5), and
+   that deck without them ran to its end, so they went with the 1 um tails.
 
 Controller
 ----------

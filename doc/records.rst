@@ -13,8 +13,8 @@ Calibration over mismatch
 
 ``make record-calibrated-mismatch`` runs the calibrated testbench over the ten mismatch samples
 of cutoff_calibrated_mismatch at slow and at fast (``signoff sim signoff/faiquad.toml calibrated
---corner slow,fast --samples 10``). The figures below are from the circuit with the OTA tails of
-0.5 um, that of commit 59ab6d8, extracted OTA and CMFB.
+--corner slow,fast --samples 10``). The figures below are from commit 803e1a9, whose circuit,
+with the OTA's tails of 0.5 um, is that of commit 59ab6d8 (extracted OTA and CMFB).
 
 =======  ==================  ===========  ==================  ===================  ===================
 corner   calibrated cutoff   codes        nominal             response error       verdict
@@ -139,8 +139,6 @@ Power-down current by branch
 ----------------------------
 
 ``make leakage`` lists every analog branch's current at ff, 1.32 V and 85 C (design notes,
-Power-down current by branch). At commit 7bf66ba (schematic) it read 305 nA in total against the
-0.3 uA of the analog budget: bias 31.3, DAC 33.7, the filter's eight OTAs, four CMFBs and supply
-switch 168.0, replica 26.5, replica OTA 7.1, its CMFB 23.9 and comparator 14.1 nA. The bias block
-drew 26.4 nA at commit 59ab6d8 (299 nA in total), and its pgate pull-up leaks 18.2 nA through M7
-at 8u/1u against 13.3 nA with M7 at 4u/0.5u.
+Power-down current by branch). At commit 803e1a9 (schematic) it read 298.5 nA in total against
+the 0.3 uA of the analog budget: bias 26.4, DAC 33.7, the filter's eight OTAs, four CMFBs and
+supply switch 167.3, replica 26.5, replica OTA 7.1, its CMFB 23.7 and comparator 14.0 nA.

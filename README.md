@@ -20,38 +20,40 @@ through power-down, so the filter wakes without recalibrating.
 
 ## Results
 
-Figures from the CI run of commit ce355f5 (`signoff run signoff/faiquad.toml` on a clean clone).
+Figures from the CI run of commit 803e1a9 (`signoff run signoff/faiquad.toml` on a clean clone).
 Every OTA and CMFB of the filter and the tuner is simulated from the extracted layout
 (reduced by `make reduced`, with every drawn resistor segment kept), and the bias, DAC, replica
 and comparator from their schematics; the source column says "extracted" for that mix. Corners:
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs
 passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The tuning
 rows, bias_startup and vcm_stability run at tt, slow and fast at both ends of the temperature
-range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin.
+range, given as -40 C / 85 C. Every testbench's board has 1 pF on the ibias pin. The slow and
+fast cells of cutoff_calibrated_mismatch come from `make record-calibrated-mismatch` on the same
+commit, because CI runs the samples at tt only.
 
 | row | limit | tt | slow | fast | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.2 dB | 24.5 dB | 28.3 dB | 17.0 dB | 29.0 dB | missed at slow_hot, pending |
-| cutoff_calibrated | 9.5 to 10.5 MHz | 10.14 MHz | 9.87 MHz | 9.71 MHz | 9.24 MHz | 10.28 MHz | missed at slow_hot, pending |
-| cutoff_calibrated_mismatch, 10 samples at tt | 9.5 to 10.5 MHz | 10.02 to 10.21 MHz | | | | | met |
-| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 9.95 MHz | 9.19 MHz | 10.66 MHz | 7.14 MHz | 13.83 MHz | reported |
-| tuning_range_low, code 0 | at most 9.5 MHz | 7.21 / 5.46 MHz | 5.98 / 4.57 MHz | 8.74 / 6.54 MHz | | | met |
-| tuning_range_high, code 255 | at least 10.5 MHz | 13.06 / 9.67 MHz | 9.68 / 9.24 MHz | 16.86 / 12.10 MHz | | | missed, pending |
-| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.999 / 0.987 | 0.986 / 0.989 | 1.011 / 0.991 | | | missed, pending |
-| ota_gain, at the code of 10 MHz | at least 34 dB | 21.7 dB / none | none / none | 22.5 / 20.0 dB | | | missed, pending |
-| response_error_db, calibrated response shape | at most 0.5 dB | 0.13 dB | 0.42 dB | 0.22 dB | 1.45 dB | 0.92 dB | missed at slow_hot and fast_cold, pending |
+| function_typical, function: rejection, 1 MHz against 30 MHz | at least 20 dB | 26.5 dB | 24.3 dB | 28.4 dB | 18.0 dB | 28.8 dB | missed at slow_hot, pending |
+| cutoff_calibrated | 9.5 to 10.5 MHz | 10.13 MHz | 9.94 MHz | 9.73 MHz | 8.74 MHz | 10.39 MHz | missed at slow_hot, pending |
+| cutoff_calibrated_mismatch, 10 samples | 9.5 to 10.5 MHz | 9.53 to 10.40 MHz | 9.48 to 10.34 MHz (record) | 9.16 to 9.86 MHz (record) | | | met at tt; missed at slow and fast, pending |
+| cutoff_uncalibrated, reset code 72 (stretch) | 9.5 to 10.5 MHz | 10.05 MHz | 9.24 MHz | 10.81 MHz | 7.18 MHz | 13.98 MHz | reported |
+| tuning_range_low, code 0 | at most 9.5 MHz | 7.25 / 5.55 MHz | 5.98 / 4.60 MHz | 8.87 / 6.70 MHz | | | met |
+| tuning_range_high, code 255 | at least 10.5 MHz | 13.22 / 9.54 MHz | 9.69 / 8.74 MHz | 17.08 / 12.26 MHz | | | missed, pending |
+| tuning_step, smallest cutoff ratio between codes 32 apart | above 1 | 0.999 / 0.986 | 0.984 / 0.983 | 1.010 / 0.990 | | | missed, pending |
+| ota_gain, at the code of 10 MHz | at least 34 dB | 21.9 dB / none | 17.6 dB / none | 22.7 / 20.1 dB | | | missed, pending |
+| response_error_db, calibrated response shape | at most 0.5 dB | 0.15 dB | 0.39 dB | 0.25 dB | 1.45 dB | 0.94 dB | missed at slow_hot and fast_cold, pending |
 | calibration_time | at most 2 us | 1.91 us | 1.91 us | 1.91 us | not measured | 1.91 us | missed at slow_hot, pending |
-| wake_time, after 100 us of power-down | at most 300 ns | 235 ns | 260 ns | 225 ns | 920 ns | 229 ns | missed at slow_hot, pending |
-| wake_time_20us, after 20 us of power-down | at most 300 ns | 235 ns | 260 ns | 225 ns | 915 ns | 229 ns | missed at slow_hot, pending |
-| wake_time_leaked, from the fully leaked state | at most 300 ns | 232 ns | 257 ns | 262 ns | 924 ns | 245 ns | missed at slow_hot, pending |
-| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -61.7 dBc | -56.5 dBc | -58.8 dBc | -36.2 dBc | -49.5 dBc | missed at slow_hot and fast_cold, pending |
-| hd3_typical (stretch) | at most -60 dBc | -61.7 dBc | | | | | met |
-| noise, 100 kHz to 10 MHz | at most 300 uVrms | 264 uVrms | 231 uVrms | 289 uVrms | 175 uVrms | 221 uVrms | met |
-| supply_current | at most 3 mA | 2.62 mA | | | | | met |
+| wake_time, after 100 us of power-down | at most 300 ns | 235 ns | 261 ns | 224 ns | 921 ns | 227 ns | missed at slow_hot, pending |
+| wake_time_20us, after 20 us of power-down | at most 300 ns | 235 ns | 261 ns | 224 ns | 917 ns | 227 ns | missed at slow_hot, pending |
+| wake_time_leaked, from the fully leaked state | at most 300 ns | 236 ns | 258 ns | 261 ns | 926 ns | 242 ns | missed at slow_hot, pending |
+| hd3, 0.4 Vpp differential at 2 MHz | at most -50 dBc | -71.9 dBc | -56.7 dBc | -66.7 dBc | -37.0 dBc | -48.6 dBc | missed at slow_hot and fast_cold, pending |
+| hd3_typical (stretch) | at most -60 dBc | -71.9 dBc | | | | | met |
+| noise, 100 kHz to 10 MHz | at most 300 uVrms | 264 uVrms | 234 uVrms | 287 uVrms | 182 uVrms | 218 uVrms | met |
+| supply_current | at most 3 mA | 2.46 mA | | | | | met |
 | powerdown_current | at most 1 uA | | | 1.96 uA | | | missed, pending |
-| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 72.5 deg | 70.5 deg | 74.3 deg | 74.3 deg | 70.5 deg | met |
-| bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.080 / 0.005 mV | 0.046 / 0.004 mV | 0.019 / 0.002 mV | | | met |
-| vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 56.1 / 58.4 deg | 56.9 / 59.2 deg | 56.6 / 57.4 deg | | | met |
+| cmfb_stability, worst loop, codes 0, 72, 255 | at least 45 deg | 71.9 deg | 69.5 deg | 74.0 deg | 73.6 deg | 70.0 deg | met |
+| bias_startup, vcm after a supply ramp and after power-down, against the nodeset point | at most 10 mV | 0.023 / 0.005 mV | 0.002 / 0.005 mV | 0.010 / 0.002 mV | | | met |
+| vcm_stability, vcm load step at codes 0 and 255 | at least 45 deg | 59.5 / 61.6 deg | 59.9 / 62.2 deg | 60.7 / 60.9 deg | | | met |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | | not built, pending |
 
 hd3 at the crossings of the supply and temperature ends, from the same run, with the code of
@@ -61,44 +63,45 @@ each at most -50 dBc. The cells marked hd3 are the hd3 row's corners above.
 
 | transistors | 1.08 V, -40 C | 1.32 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C | status |
 |---|---|---|---|---|---|
-| tt | -68.1 dBc (80) | -56.7 dBc (42) | -44.4 dBc (127) | -59.1 dBc (95) | missed, pending |
-| slow | hd3 | -63.8 dBc (107) | hd3 | -44.9 dBc (223) | missed, pending |
-| fast | -59.3 dBc (26) | hd3 | -55.5 dBc (64) | hd3 | met |
+| tt | -59.1 dBc (73) | -49.6 dBc (41) | -43.4 dBc (127) | -61.1 dBc (94) | missed, pending |
+| slow | hd3 | -77.6 dBc (99) | hd3 | -47.6 dBc (191) | missed, pending |
+| fast | -53.6 dBc (25) | hd3 | -59.6 dBc (57) | hd3 | met |
 
 The calibrated cutoff and the rejection at the same crossings, from the same run, with the code
 of each run's own search in brackets. Both come from the function testbench: it calibrates with
 the two tones on, then takes the filter's .ac cutoff at the code it held. The rows are
 cutoff_crossings_typical, cutoff_temperature_typical (tt at 1.2 V), cutoff_crossings_slow and
 cutoff_crossings_fast, each 9.5 to 10.5 MHz, and the function_ rows of the same names, each at
-least 20 dB. Every rejection is met (23.5 to 27.3 dB). The cells marked cutoff are the
+least 20 dB. Every rejection is met (24.1 to 27.3 dB). The cells marked cutoff are the
 cutoff_calibrated row's corners above.
 
 | transistors | 1.08 V, -40 C | 1.32 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C | 1.2 V, -40 C | 1.2 V, 85 C | status |
 |---|---|---|---|---|---|---|---|
-| tt | 11.04 MHz (80) | 10.53 MHz (42) | 8.72 MHz (127) | 9.60 MHz (95) | 10.85 MHz (58) | 9.39 MHz (111) | missed, pending |
-| slow | cutoff | 10.71 MHz (107) | cutoff | 8.48 MHz (223) | | | missed, pending |
-| fast | 10.72 MHz (26) | cutoff | 9.70 MHz (64) | cutoff | | | missed, pending |
+| tt | 10.93 MHz (73) | 10.58 MHz (41) | 8.77 MHz (127) | 9.70 MHz (94) | 10.82 MHz (55) | 9.44 MHz (106) | missed, pending |
+| slow | cutoff | 10.68 MHz (99) | cutoff | 8.71 MHz (191) | | | missed, pending |
+| fast | 10.79 MHz (26) | cutoff | 9.60 MHz (57) | cutoff | | | missed, pending |
 
-At the cold crossings the search lands 5 to 10 % high: the replica follows the OTA's Gm, while
+At the cold crossings the search lands 6 to 9 % high: the replica follows the OTA's Gm, while
 the filter's cutoff also rises with the OTA's finite gain (design notes, Tracking over the supply
 and temperature crossings). At tt, 1.08 V, 85 C the first trial, at code 128, decides high after
 the step from code 0, so the search ends at code 127 (design notes, MSB trial at slow); at tt,
-1.2 V, 85 C code 255 gives 9.67 MHz (tuning_range_high).
+1.2 V, 85 C code 255 gives 9.54 MHz (tuning_range_high).
 
-signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 6785 um2 and cmfb
-28183 um2, cmfb_stability_drawn from 81.4 deg up at tt, slow and fast. The CI run took 36 min
-47 s on 8 cores (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests), against 30; the OTA
-before it took 32 min 47 s on the same machine the same day. The landing CI of commit 7bf66ba,
-whose circuit is that of ce355f5, passed in 29 min 30 s (ci_time in signoff/pending).
+signoff/ota_cmfb.toml (drawn and extracted cells): DRC and LVS clean, ota 4335 um2 and cmfb
+28183 um2, cmfb_stability_drawn from 74.8 deg up at tt, slow and fast. The CI run took 28 min
+45 s on 8 cores (faiquad SIGNOFF OPEN, ota_cmfb SIGNOFF PASS, 76 tests); the landing CI of commit
+a439f7e, whose OTA had tails of 1 um, took 44 min 58 s (ci_time in signoff/pending).
 
 "none" means that the sweep's cutoff never reaches 10 MHz at that corner and temperature, so the
 gain row has no figure there. At slow_hot no code reaches 10 MHz: the search ends at code 255,
 where the OTA's loads are out of saturation, and the filter's gain and settling fail with it. The
-calibrated cutoff sits 1.4 % high at tt and 1.3 % and 2.9 % low at slow and fast, which is the
-systematic error of the calibration at each corner. The analog part draws 305 nA of the
-power-down current at fast (make leakage, schematic, commit 7bf66ba), and the rest is the
-synthesised controller's leakage. The records in doc/records.rst show where the calibration does
-not hold (a planted replica offset, the comparator's offset, the crossings of the passives).
+calibrated cutoff sits 1.3 % high at tt and 0.6 % and 2.7 % low at slow and fast, which is the
+systematic error of the calibration at each corner. Over the mismatch samples the OTA's tail and
+degeneration matching spreads the cutoff by about 0.2 MHz (1 sigma) at slow and fast (design
+notes, Tail and degeneration mismatch). The analog part draws 298.5 nA of the power-down current
+at fast (make leakage, schematic, commit 803e1a9), and the rest is the synthesised controller's
+leakage. The records in doc/records.rst show where the calibration does not hold (a planted
+replica offset, the comparator's offset, the crossings of the passives).
 
 The noise is the filter's, from .noise with the calibrated code held. The calibration and wake
 figures come from the co-simulated controller driving the transistors through the kit's buffer
